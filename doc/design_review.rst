@@ -1,0 +1,74 @@
+Design review
+=============
+
+This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9) and from the second (cases C1 to C3). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - The off-state budget left out the driver. At ff, 1.65 V, 27 °C on SG13G2 the keeper and output pair drew 169 nA and the parked driver 53 to 88 nA more, about half of it gate current of on devices, against the 200 nA limit.
+     - high
+     - The sizing counts the parked driver: lone off devices at the full supply, stacked ones at half, and the gate current of every on device, from tables taken at each evaluation point. The chain has an odd number of stages, so it parks low and the wide final-stage NMOS devices are off. XFN_C, the one device on a static gate that holds the full supply alone, is drawn at the length that the leakage table gives (0.18 um). The keeper is three 0.5 by 0.5 um diodes a side. The whole cell was simulated in the off state at every evaluation point before the layout (``doc/offstate_sg13g2.md``): 153 nA at fast_cold temp=27 on the schematic.
+     - Sign-off row leak_off on the extracted cell at every corner at 27 °C; ``tests/test_predictions.py`` (leakage at fast_cold temp=27).
+   * - R2
+     - The off-state equation could not predict leakage: keeper current from off-device tables about 2000 times low, gate current absent, and on SKY130 a binned model library that signoff does not use.
+     - high
+     - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). On SG13G2 the off-state solve gives 166 nA and a split of 0.532 at fast_cold temp=27, where ngspice gives 153 nA and 0.532.
+     - ``tests/test_predictions.py`` at tt and fast_cold temp=27; ``tests/test_kits.py`` for the model sections. The agreement report at every evaluation point is not built yet (``sicdsize:tool:agreement_sg13g2``).
+   * - R3
+     - The refinement never saw the binding leakage point: leak_off is judged at 27 °C at every corner, so at ff, 1.65 V, 27 °C, which none of the five corners is.
+     - high
+     - The evaluation points are built from the limits file as signoff expands it: every corner, each row's at conditions, and the mismatch samples at tt (``sicdsize/points.py``). The sizing picks its keeper against the leak_off points.
+     - ``tests/test_points.py``: the list holds ff, 1.65 V, 27 °C, and a worst value that exists only under an at condition is picked.
+   * - R4
+     - The search settles on the pout_ratio limit, and wiring pushes it under: 0.704 at slow_hot becomes 0.696 with 0.5 ohm in each supply.
+     - high
+     - The refinement is not built yet (``sicdsize:tool:refine``). The first equation set sizes the output pair for pout_ratio 0.78 at slow_hot on the schematic, which leaves room for wiring; ngspice gives 0.786 there.
+     - Sign-off row pout_ratio on the extracted cell; the guard bands and the wiring allowance come with the refinement.
+   * - R5
+     - wake_t90 could not fail: the reference swing was the bench's own last period, and a cell that never woke reported one period.
+     - medium
+     - The reference is the mean swing of the last four periods before EN falls, 20 ns after it rose, and no figure is printed unless that swing is at least 80% of the supply.
+     - ``tests/test_wake_post.py``: a waveform that never wakes, one that reaches 90% at 10.1 ns, and a garbled or empty file each fail.
+   * - R6
+     - Disabling at the peak of the load current overstresses the pair: OUT reached 2.24 V and -0.66 V on SG13G2.
+     - medium
+     - The cell parks through MN. The late disable ENL rises about three load time constants after EN falls (a weak long-channel pull-up charges the gate of XE2), and falls at once when EN rises.
+     - Wake bench, stretch row disable_overshoot at every corner; the device-voltage report is not written yet (``sicdsize:doc:datasheet_sg13g2``).
+   * - R7
+     - Short-circuit power was counted twice in the efficiency equation.
+     - low
+     - The first equation set has driver power as CV^2 f alone, with no short-circuit term, so nothing is counted twice. The separate short-circuit and crowbar terms are not built yet (``sicdsize:tool:equations``).
+     - ``tests/test_equations.py`` holds the efficiency equation to a hand calculation.
+   * - R8
+     - Driver power measured with the drains at DC misses the Miller charge, 27% at slow_hot.
+     - low
+     - The gate charge per width is taken with the drain moving opposite the gate.
+     - ``tests/test_predictions.py``: predicted driver power against a pa-condition run with the driver on its own supply, at tt.
+   * - R9
+     - CI time holds only with a bounded step: a finger-level pa run took 21 s at a 4 ps step and 63 s at 1 ps.
+     - medium
+     - Every transient bench steps at most one hundredth of the carrier period. Halving it at tt on the schematic moved no pa or wake figure by more than 0.1%, except pin_uw, a figure that no row reads, which moved 1.4%. CI prints the time of each step.
+     - ``.ci/run`` step times.
+   * - C1
+     - A disabled unit shorts the shared output of an array: with 31 units on one output, the disabled units hold MN on for about 2 ns while the enabled units' MP pull up against them.
+     - high
+     - Not built yet: the array is a later release (``sicdsize:release:thermometer_array:park_permit``). Its description carries the rule that a unit parks through MN only when no unit on the same output stays enabled, through a park-permit input of the unit. The pair bench shows the case on two units: at tt the enabled unit's peak supply current rises to 3.0 times its steady peak and the pair draws 65 pC more in the 5 ns after the fall.
+     - Stretch row pair_contention of the project's configuration.
+   * - C2
+     - EN reaches XFP before the chain, so some phases of EN's fall open both power devices: OUT falls to the junction clamp and MP holds about 1.44 times the supply.
+     - high
+     - Fixed. XFP is gated by ENLB, the complement of the late disable, in place of EN, so MP follows the chain until the chain has parked low, and MN then holds the tank. On the schematic at tt, with EN's fall swept over one carrier period, vpeak_dis_ratio reaches 1.439 with XFP gated by EN and at most 1.031 with ENLB.
+     - Binding row disable_phase of the project's configuration, eight phases at tt.
+   * - C3
+     - The optimiser can move driver power into the ideal IN source, where drain_eff does not count it.
+     - medium
+     - The sizing holds the IN capacitance under a limit of the kit (5 fF on SG13G2; the chain gives 1.2 fF). The pa bench prints the power delivered by the IN source and the efficiency with it counted. The refinement, which must hold the same limit and score that efficiency, is not built yet (``sicdsize:tool:refine:in_power``).
+     - Binding row drain_eff_in of the project's configuration.

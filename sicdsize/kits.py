@@ -1,0 +1,98 @@
+"""Process kits that sicdsize can size the class-D unit cell for."""
+
+import dataclasses
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_kit: str
+    pdk: str
+    nmos: str
+    pmos: str
+    lmin: float
+    wmin: float
+    grid: float
+    venv: str
+    hdl21_package: str
+    osdi: tuple = ()
+    # design targets of the first equation set
+    pout_target: float = 0.78
+    edge_ps: float = 50.0
+    final_fanout: float = 4.0
+    xfp_series: float = 0.45
+    xfn_series: float = 2.2
+    taper: float = 4.0
+    beta: float = 2.0
+    cin_max_ff: float = 5.0
+    hold_um: float = 0.3
+    keeper_margin: float = 5.0
+    keeper_budget_na: float = 80.0
+    leak_margin: float = 0.85
+    lone_leak_na: float = 10.0
+    split_band: float = 0.08
+    load_time_constants: float = 3.0
+    finger_um: float = 5.0
+    rms_margin: float = 1.2
+
+    @property
+    def limits(self):
+        return ROOT / "signoff" / f"classd_{self.name}.limits.toml"
+
+    @property
+    def record(self):
+        return ROOT / "designs" / self.name / "classd_unit.toml"
+
+    @property
+    def build(self):
+        return ROOT / "build" / self.name
+
+    def pdk_root(self):
+        root = os.environ.get("PDK_ROOT")
+        if not root or not Path(root, self.pdk).is_dir():
+            raise KitError(f"PDK_ROOT must point at a folder that holds {self.pdk}")
+        return Path(root)
+
+    def model_lines(self, process, mismatch=False):
+        """The model library and sections, as signoff loads them."""
+        root = self.pdk_root()
+        if self.name == "sg13g2":
+            folder = root / "ihp-sg13g2/libs.tech/ngspice/models"
+            end = "_mismatch" if mismatch else ""
+            sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_typ{end}",
+                        "CAP": f"cap_typ{end}", "HBT": f"hbt_typ{end}",
+                        "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+            return [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()] + \
+                   [f".include {folder}/sg13g2_bondpad.lib"]
+        raise KitError(f"no model library is described for {self.name}")
+
+    def spiceinit(self):
+        root = self.pdk_root()
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi '{root / path}'" for path in self.osdi]
+        return "\n".join(lines) + "\n"
+
+
+KITS = {
+    "sg13g2": Kit(
+        name="sg13g2", signoff_kit="ihp-sg13g2", pdk="ihp-sg13g2",
+        nmos="sg13_lv_nmos", pmos="sg13_lv_pmos", lmin=0.13, wmin=0.15, grid=0.005,
+        venv=".venvs/ihp", hdl21_package="ihp-hdl21",
+        osdi=tuple(f"ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")),
+    ),
+}
+
+
+def kit(name):
+    """The named kit. Any other name is refused before anything is written."""
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}; the kits are: {', '.join(sorted(KITS))}")
+    return KITS[name]

@@ -1,0 +1,49 @@
+"""Sizing records: written by sicdsize size, read by the generators."""
+
+import re
+
+from . import topology
+
+RecordError = topology.RecordError
+
+
+def _key(name):
+    return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else '"' + name.replace('"', r'\"') + '"'
+
+
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', r'\"') + '"'
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{_key(key)} = {_value(item)}" for key, item in value.items()) + "}"
+    raise TypeError(f"can't write {value!r}")
+
+
+def dumps(record, command):
+    lines = [f"# {topology.HEADER} --kit {record['kit']}` ({command}); change the equations or the kit's targets and size again"]
+    tables = []
+    for key, value in record.items():
+        if isinstance(value, dict):
+            tables.append((key, value))
+        else:
+            lines.append(f"{_key(key)} = {_value(value)}")
+    for key, table in tables:
+        lines += ["", f"[{_key(key)}]"]
+        for name, value in table.items():
+            lines.append(f"{_key(name)} = {_value(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def write(path, record, command):
+    text = dumps(record, command)
+    topology.devices(record)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def load(path):
+    return topology.load(path)

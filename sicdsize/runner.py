@@ -1,0 +1,105 @@
+"""Batch ngspice runs, each in its own folder with its own start-up file and one thread."""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|failed)\b", re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
+                   r"Undefined parameter|Unable to open|could not find a valid modelname|Too (few|many) parameters", re.I | re.M)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Run:
+    name: str
+    deck: str
+    folder: Path = None
+    values: dict = dataclasses.field(default_factory=dict)
+    tables: dict = dataclasses.field(default_factory=dict)
+    log: str = ""
+
+
+def spare_cores():
+    if os.environ.get("SICDSIZE_JOBS"):
+        return max(1, int(os.environ["SICDSIZE_JOBS"]))
+    return max(1, len(os.sched_getaffinity(0)) - 1)
+
+
+def parse(text):
+    """{name: last value} of the 'name = value' lines. A failed measure is an error."""
+    values = {}
+    for name, word in VALUE.findall(text):
+        if word == "failed":
+            raise RunError(f"the measure {name} failed")
+        values[name.lower()] = float(word)
+    return values
+
+
+def read_table(path):
+    """Rows of numbers from a file that wrdata or echo wrote."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise RunError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if not all(map(math.isfinite, rows[-1])) or len(rows[-1]) != len(rows[0]):
+            raise RunError(f"{path}:{number}: a garbled row")
+    if not rows:
+        raise RunError(f"{path} is empty")
+    return rows
+
+
+def run_one(kit, run, tables=()):
+    run.folder.mkdir(parents=True, exist_ok=True)
+    (run.folder / ".spiceinit").write_text(kit.spiceinit())
+    (run.folder / "deck.sp").write_text(run.deck)
+    environment = {key: value for key, value in os.environ.items() if key not in ("HOME", "SPICE_USERINIT_DIR")}
+    environment |= {"SPICE_USERINIT_DIR": str(run.folder), "HOME": str(run.folder), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=environment, capture_output=True, text=True)
+    run.log = str(run.folder / "run.log")
+    Path(run.log).write_text(done.stdout + done.stderr)
+    if done.returncode or (bad := ERROR.search(done.stdout + done.stderr)):
+        why = f"exit code {done.returncode}" if done.returncode else bad.group(0).strip()
+        raise RunError(f"ngspice failed in {run.name} ({why}); see {run.log}")
+    try:
+        run.values = parse(done.stdout)
+        run.tables = {name: read_table(run.folder / name) for name in tables}
+    except RunError as error:
+        raise RunError(f"{run.name}: {error}; see {run.log}") from None
+    return run
+
+
+def run_all(kit, runs, folder, tables=(), say=None):
+    """Run every deck, as many at once as there are cores to spare. Any failure stops the batch."""
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
+    folder = Path(folder)
+    for number, run in enumerate(runs):
+        tag = re.sub(r"[^\w.+-]", "_", run.name)
+        run.folder = folder / f"{number:03d}_{tag}"
+    say = say or (lambda text: print(text, file=sys.stderr, flush=True))
+    done = 0
+    with concurrent.futures.ThreadPoolExecutor(spare_cores()) as pool:
+        futures = [pool.submit(run_one, kit, run, tables) for run in runs]
+        for future in concurrent.futures.as_completed(futures):
+            if future.exception():
+                pool.shutdown(cancel_futures=True)
+                raise future.exception()
+            done += 1
+            if len(runs) > 4 and (done % max(1, len(runs) // 10) == 0 or done == len(runs)):
+                say(f"  {done}/{len(runs)} ngspice runs done")
+    return runs

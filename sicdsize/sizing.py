@@ -1,0 +1,243 @@
+"""Initial sizing of classd_unit from the first equation set."""
+
+import math
+
+from . import equations, points, topology
+
+LEAK_ROWS = ("leak_off",)
+SPLIT_ROWS = ("split_mp", "split_mn", "split_mp_mc", "split_mn_mc")
+POWER_ROWS = ("pout_ratio", "drain_eff")
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def _row(rows, name):
+    for row in rows:
+        if row.name == name:
+            return row
+    raise SizingError(f"the limits file has no row {name}")
+
+
+def _fingers(kit, width, finger=None):
+    """(total width, fingers), each finger a whole number of 10 nm and at least the kit's minimum."""
+    finger = finger or kit.finger_um
+    count = max(1, math.ceil(width / finger - 1e-9))
+    each = max(kit.wmin, round(width / count, 2))
+    return round(each * count, 2), count
+
+
+def _device(kit, width, length=None, finger=None):
+    width, count = _fingers(kit, width, finger)
+    return {"w": width, "l": round(length or kit.lmin, 3), "ng": count}
+
+
+def _long_enough(kit, tables, leak_points, kind, width):
+    """A device on a static gate that holds the full supply alone when parked: the shortest length from the
+    leakage table that keeps it within its share of the driver's budget, widened to keep its on-resistance."""
+    lengths = sorted({float(key.split("_")[1]) for key in next(iter(tables.values()))["leak"]})
+    for length in lengths:
+        wide = width * length / kit.lmin
+        worst = max(_leak(tables[point.name], kind, length, tables[point.name]["vdd"]) * wide for point in leak_points)
+        if worst <= kit.lone_leak_na * 1e-9:
+            return _device(kit, wide, length)
+    raise SizingError(f"no length in the leakage table keeps a {width:.1f} um {kind}mos within {kit.lone_leak_na} nA")
+
+
+def _gate_cap(table, kind):
+    """Switched gate capacitance per um of width, Miller charge included."""
+    return table[f"qg_{kind}"] / table["vdd"]
+
+
+def _chain(kit, load_ff, typical):
+    """Odd number of inverters and their input capacitances, from the IN gate to the final stages."""
+    for stages in (1, 3, 5, 7, 9):
+        first = load_ff / kit.taper ** (stages + 1)
+        if first <= kit.cin_max_ff:
+            return stages, [first * kit.taper ** index for index in range(stages + 1)]
+    raise SizingError(f"no chain of up to 9 stages brings {load_ff:.0f} fF down to the IN limit of {kit.cin_max_ff} fF")
+
+
+def _inverter(kit, input_ff, typical, finger=None):
+    cap_n, cap_p = _gate_cap(typical, "n") * 1e15, _gate_cap(typical, "p") * 1e15
+    unit = max(kit.wmin, input_ff / (cap_n + kit.beta * cap_p))
+    return _device(kit, kit.beta * unit, finger=finger), _device(kit, unit, finger=finger)
+
+
+def parked_nodes(chain_stages, level_in):
+    """Logic level of each driver node with EN low and the chain parked; None for a floating stack node."""
+    nodes = {"IN": level_in, "EN": 0, "N1": 1, "G1": 1 if level_in else None, "GP": 1, "GN": 0, "FP": None, "FN": 0,
+             "D": 1, "ENLB": 0, "ENL": 1, "VDD": 1, "VSS": 0}
+    level = 1
+    for stage in range(1, chain_stages + 1):
+        level = 1 - level
+        nodes["C" if stage == chain_stages else f"N{stage + 1}"] = level
+    return nodes
+
+
+def _leak(table, kind, length, volts):
+    lengths = sorted(float(key.split("_")[1]) for key in table["leak"] if key.startswith(kind))
+    chosen = min(lengths, key=lambda known: abs(known - length))
+    return equations.interpolate(table["volts"], table["leak"][f"{kind}_{chosen:g}"], volts)
+
+
+def driver_leakage(record, table):
+    """Supply current of the parked driver in A: lone off devices at full supply, stacks at half, gates of on devices."""
+    vdd = table["vdd"]
+    devices = topology.subckt_devices(record, "classd_driver")
+    stages = sum(1 for device in devices if device.name.startswith("XD") and device.name.endswith("_P"))
+    worst = 0.0
+    for level_in in (0, 1):
+        nodes = parked_nodes(stages, level_in)
+        total = 0.0
+        for device in devices:
+            gate = nodes[device.g]
+            on = gate == (1 if device.kind == "nmos" else 0)
+            kind = device.kind[0]
+            if on:
+                total += table[f"ig_{kind}"] * device.w * device.l
+                continue
+            drain, source = nodes[device.d], nodes[device.s]
+            if drain is None or source is None:
+                total += _leak(table, kind, device.l, vdd / 2) * device.w / 2
+            elif drain != source:
+                total += _leak(table, kind, device.l, vdd) * device.w
+        worst = max(worst, total)
+    return worst
+
+
+def off_state(record, table, keeper_shape, count):
+    """(split_n, supply current in A) of the whole cell with EN low."""
+    vdd, volts = table["vdd"], table["volts"]
+    devices = {device.name: device for device in topology.devices(record)}
+    mp, mn = devices["MP"], devices["MN"]
+    diode = table["keeper"][keeper_shape]
+
+    def up(v):
+        return _leak(table, "p", mp.l, v) * mp.w + equations.keeper_half(volts, diode, count, v)
+
+    def down(v):
+        return _leak(table, "n", mn.l, v) * mn.w + equations.keeper_half(volts, diode, count, v)
+
+    out = equations.solve_off(vdd, up, down)
+    return out / vdd, up(vdd - out) + driver_leakage(record, table)
+
+
+def size(kit, tables, say=print):
+    rows = points.rows(kit.limits)
+    pa_points = _row(rows, "pout_ratio").points
+    typical = tables[pa_points[0].name] if pa_points[0].process == "tt" else next(
+        tables[point.name] for point in pa_points if point.process == "tt")
+    params = dict(pa_points[0].params)
+    r_load, fc, q_load = params["r_unit"], params["fc"], params["q_load"]
+
+    # output pair: equal on-resistance at the slowest point
+    r_target = equations.on_resistance_for(kit.pout_target, equations.edge_factor(fc, kit.edge_ps * 1e-12) ** 2, r_load)
+    worst_n = max(pa_points, key=lambda point: tables[point.name]["ron_n"])
+    worst_p = max(pa_points, key=lambda point: tables[point.name]["ron_p"])
+    devices = {
+        "MN": _device(kit, tables[worst_n.name]["ron_n"] / r_target),
+        "MP": _device(kit, tables[worst_p.name]["ron_p"] / r_target),
+    }
+
+    # final stages, skewed for the guard time
+    final_p = devices["MP"]["w"] / kit.final_fanout
+    final_n = devices["MN"]["w"] / kit.final_fanout
+    devices["XFP_P"] = _device(kit, final_p)
+    devices["XFP_N"] = devices["XFP_C"] = _device(kit, final_p * kit.xfp_series)
+    devices["XFN_N"] = _device(kit, final_n)
+    devices["XFN_P"] = _device(kit, final_n * kit.xfn_series)
+    leak_points = [point for row in rows if row.name in LEAK_ROWS for point in row.points]
+    devices["XFN_C"] = _long_enough(kit, tables, leak_points, "p", final_n * kit.xfn_series)
+    devices["XFP_H"] = devices["XFN_H"] = _device(kit, kit.hold_um)
+
+    # tapered chain down to the IN limit
+    cap_n, cap_p = _gate_cap(typical, "n") * 1e15, _gate_cap(typical, "p") * 1e15
+    load_ff = (devices["XFP_P"]["w"] + devices["XFN_P"]["w"]) * cap_p + (devices["XFP_N"]["w"] + devices["XFN_N"]["w"]) * cap_n
+    stages, inputs = _chain(kit, load_ff, typical)
+    for stage in range(1, stages + 1):
+        devices[f"XD{stage}_P"], devices[f"XD{stage}_N"] = _inverter(kit, inputs[stage], typical)
+    gate_unit = max(kit.wmin, inputs[0] / (kit.beta * cap_n + kit.beta * cap_p))
+    devices["XG_PA"] = devices["XG_PB"] = _device(kit, kit.beta * gate_unit)
+    devices["XG_NA"] = devices["XG_NB"] = _device(kit, kit.beta * gate_unit)
+
+    # late disable: a weak pull-up charges D for a few load time constants
+    enlb_ff = (devices["XFP_C"]["w"] + devices["XFP_H"]["w"]) * cap_n
+    enl_ff = devices["XFN_C"]["w"] * cap_p + devices["XFN_H"]["w"] * cap_n
+    devices["XE3_P"], devices["XE3_N"] = _inverter(kit, enl_ff / kit.taper, typical)
+    xe3_ff = devices["XE3_P"]["w"] * cap_p + devices["XE3_N"]["w"] * cap_n
+    devices["XE2_P"], devices["XE2_N"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.taper, typical)
+    devices["XE1_N"] = _device(kit, kit.hold_um)
+    node_ff = devices["XE2_P"]["w"] * cap_p + devices["XE2_N"]["w"] * cap_n + (devices["XE1_N"]["w"] + kit.wmin) * typical["qd_n"] / typical["vdd"] * 1e15
+    delay = kit.load_time_constants * 2 * q_load / (2 * math.pi * fc)
+    wanted = node_ff * 1e-15 * typical["vdd"] / 2 / delay
+    lengths = sorted((float(length), current) for length, current in typical["weak"].items())
+    length = next((length for length, current in lengths if current <= wanted), lengths[-1][0])
+    devices["XE1_P"] = _device(kit, kit.wmin, max(length, kit.lmin))
+
+    # keeper: the weakest shape and count that hold the split at every split and leakage point
+    split_points = [point for row in rows if row.name in SPLIT_ROWS for point in row.points if not point.seed]
+    options, tried = [], []
+    for shape in sorted(typical["keeper"]):
+        for count in (2, 3, 4):
+            trial = {"devices": devices | {f"MB{half}{index}": _device(kit, *map(float, shape.split("x")), finger=99)
+                                           for half in "PN" for index in range(1, count + 1)}}
+            splits = [off_state(trial, tables[point.name], shape, count)[0] for point in split_points]
+            leaks = [off_state(trial, tables[point.name], shape, count)[1] for point in leak_points]
+            spread = max(abs(split - 0.5) for split in splits)
+            limit = min(row.high for row in rows if row.name in LEAK_ROWS) * 1e-9
+            tried.append(f"{count} x {shape}: split {0.5 + spread:.3f}, {max(leaks) * 1e9:.0f} nA")
+            if spread <= kit.split_band and max(leaks) <= kit.leak_margin * limit:
+                options.append((max(leaks), spread, shape, count, trial))
+    if not options:
+        raise SizingError("no keeper holds the split within the band and the leakage within its margin: " + "; ".join(tried))
+    best = min(options, key=lambda option: option[:2])
+    record = best[4]
+    shape, count = best[2], best[3]
+    say(f"keeper: {count} diodes of {shape} um a side, worst split {0.5 + best[1]:.3f}, worst leakage {best[0] * 1e9:.1f} nA")
+
+    # predictions at every point
+    predicted = {}
+    for row in rows:
+        for point in row.points:
+            table = tables[point.name]
+            entry = predicted.setdefault(point.name, {})
+            if row.name in POWER_ROWS:
+                ron = (equations.on_resistance(table["ron_n"], devices["MN"]["w"]) + equations.on_resistance(table["ron_p"], devices["MP"]["w"])) / 2
+                entry["ron_ohm"] = round(ron, 3)
+                entry["pout_ratio"] = round(equations.pout_ratio(point.vdd, r_load, ron, fc, kit.edge_ps * 1e-12), 4)
+                switched = _switched_charge(record, table)
+                entry["pdrv_mw"] = round(equations.switching_power(switched, point.vdd, fc) * 1e3, 4)
+                drain = (devices["MN"]["w"] * table["qd_n"] + devices["MP"]["w"] * table["qd_p"]) * point.vdd * fc
+                p_out = equations.output_power(point.vdd, r_load, ron, fc, kit.edge_ps * 1e-12)
+                entry["de"] = round(equations.drain_efficiency(p_out, ron, r_load, drain, equations.switching_power(switched, point.vdd, fc)), 4)
+            if row.name in SPLIT_ROWS + LEAK_ROWS + ("leak_hot",):
+                split, leak = off_state(record, table, shape, count)
+                entry["split_n"] = round(split, 4)
+                entry["leak_na"] = round(leak * 1e9, 2)
+
+    v1 = equations.fundamental(max(point.vdd for point in pa_points), r_load, 0.0)
+    out_rms = v1 / r_load / math.sqrt(2) * 1e3
+    currents = {"out_rms_ma": round(out_rms * kit.rms_margin, 2), "supply_rms_ma": round(v1 / r_load / 2 * 1e3 * kit.rms_margin, 2)}
+    return {
+        "kit": kit.name, "cell": "classd_unit",
+        "targets": {"pout_ratio": kit.pout_target, "edge_ps": kit.edge_ps, "ron_ohm": round(r_target, 3), "worst_point": worst_n.name,
+                    "cin_max_ff": kit.cin_max_ff, "in_ff": round(inputs[0], 3), "chain_stages": stages, "disable_ns": round(delay * 1e9, 3)},
+        "currents": currents,
+        "devices": record["devices"],
+        "predicted": predicted,
+    }
+
+
+def _switched_charge(record, table):
+    """Charge taken from VDD each period: gates of every stage the chain drives, and the driver's drains."""
+    charge = 0.0
+    for device in topology.devices(record):
+        kind = device.kind[0]
+        if device.g in ("IN", "EN", "ENL", "ENLB", "D") or device.name.startswith("MB"):
+            continue
+        charge += table[f"qg_{kind}"] * device.w
+        if device.subckt == "classd_driver" and device.d in ("GP", "GN", "C") or device.d.startswith("N"):
+            charge += table[f"qd_{kind}"] * device.w
+    return [charge]

@@ -1,0 +1,89 @@
+import math
+
+import pytest
+
+from sicdsize import equations
+
+VDD, FC, R = 1.5, 2.4e9, 77.5
+
+
+def fourier_peak(wave, samples=20000):
+    """Peak of the fundamental of one period, by a plain numerical series."""
+    sine = sum(wave(k / samples) * math.sin(2 * math.pi * k / samples) for k in range(samples)) * 2 / samples
+    cosine = sum(wave(k / samples) * math.cos(2 * math.pi * k / samples) for k in range(samples)) * 2 / samples
+    return math.hypot(sine, cosine)
+
+
+def trapezoid(rise):
+    def wave(phase):
+        if phase < rise:
+            return VDD * phase / rise
+        if phase < 0.5:
+            return VDD
+        if phase < 0.5 + rise:
+            return VDD * (1 - (phase - 0.5) / rise)
+        return 0.0
+    return wave
+
+
+def test_square_wave_fundamental_is_two_vdd_over_pi():
+    assert equations.fundamental(VDD, R, 0.0) == pytest.approx(2 * VDD / math.pi)
+    assert fourier_peak(trapezoid(1e-6)) == pytest.approx(2 * VDD / math.pi, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise_ps", [30, 60, 100])
+def test_trapezoid_against_fourier_series(rise_ps):
+    expected = fourier_peak(trapezoid(rise_ps * 1e-12 * FC))
+    assert equations.fundamental(VDD, R, 0.0, FC, rise_ps * 1e-12) == pytest.approx(expected, rel=2e-3)
+
+
+def test_on_resistance_divides_the_fundamental():
+    assert equations.fundamental(VDD, R, 8.0) == pytest.approx(2 * VDD / math.pi * 77.5 / 85.5)
+    assert equations.pout_ratio(VDD, R, 8.0) == pytest.approx((77.5 / 85.5) ** 2)
+    assert equations.output_power(VDD, R, 0.0) * 1e3 == pytest.approx(5.883, abs=1e-3)
+
+
+def test_on_resistance_for_inverts_pout_ratio():
+    edge = equations.edge_factor(FC, 50e-12) ** 2
+    r_on = equations.on_resistance_for(0.78, edge, R)
+    assert equations.pout_ratio(VDD, R, r_on, FC, 50e-12) == pytest.approx(0.78)
+    with pytest.raises(ValueError):
+        equations.on_resistance_for(0.96, 0.95, R)
+
+
+def test_switching_power_is_c_v_squared_f():
+    assert equations.switching_power([100e-15 * VDD], VDD, FC) == pytest.approx(100e-15 * VDD ** 2 * FC)
+    assert equations.switching_power([100e-15 * VDD], VDD, FC) * 1e3 == pytest.approx(0.54)
+
+
+def test_drain_efficiency_by_hand():
+    # 4 mW out, 8 ohm in 77.5 ohm, 1 mW of drain loss, 3 mW of driver
+    assert equations.drain_efficiency(4e-3, 8.0, 77.5, 1e-3, 3e-3) == pytest.approx(4 / (4 * 85.5 / 77.5 + 4))
+
+
+@pytest.mark.parametrize("ratio", [4.0, 0.25])
+def test_off_state_solve_in_both_senses(ratio):
+    slope = 0.05
+    up = lambda v: ratio * 1e-9 * math.exp(v / slope)
+    down = lambda v: 1e-9 * math.exp(v / slope)
+    expected = (VDD + slope * math.log(ratio)) / 2
+    assert equations.solve_off(VDD, up, down) == pytest.approx(expected, abs=1e-6)
+
+
+def test_off_state_solve_refuses_branches_that_do_not_cross():
+    with pytest.raises(equations.SolveError):
+        equations.solve_off(VDD, lambda v: -1.0, lambda v: 1.0)
+
+
+def test_keeper_half_shares_its_voltage():
+    volts = [0.0, 0.25, 0.5, 0.75]
+    diode = [0.0, 1e-9, 1e-7, 1e-5]
+    assert equations.keeper_half(volts, diode, 3, 0.75) == pytest.approx(1e-9)
+    assert equations.keeper_half(volts, diode, 2, 0.75) == pytest.approx(1e-8, rel=1e-6)
+
+
+def test_interpolate_refuses_a_garbled_table():
+    with pytest.raises(equations.SolveError):
+        equations.interpolate([], [], 0.1)
+    with pytest.raises(equations.SolveError):
+        equations.interpolate([0.0, 0.1], [1.0], 0.05)

@@ -1,0 +1,42 @@
+"""The sizing record's predictions against a second simulation at the typical point."""
+
+from pathlib import Path
+
+import pytest
+
+from sicdsize import kits, points, record, runner
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "tests/cases/decks"
+KIT = kits.kit("sg13g2")
+NETLIST = KIT.build / "classd_unit.spice"
+
+
+def simulate(tmp_path, name, corner="tt"):
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST} is missing: make build first")
+    point = next(point for point in points.points(KIT.limits) if point.name == corner)
+    params = "".join(f".param {key}={value}\n" for key, value in point.params)
+    text = (DECKS / name).read_text().replace("CELL", str(NETLIST)).replace("VDDV", f"{point.vdd}")
+    title, body = text.split("\n", 1)
+    deck = "\n".join([title, *KIT.model_lines(point.process), f".temp {point.temp}", f".param vdd={point.vdd}", params + body])
+    run = runner.run_all(KIT, [runner.Run(name, deck)], tmp_path)[0]
+    return run.values, record.load(KIT.record)["predicted"][corner]
+
+
+def test_on_resistance(tmp_path):
+    values, predicted = simulate(tmp_path, "ron.sp")
+    measured = (values["ron_n"] + values["ron_p"]) / 2
+    assert measured == pytest.approx(predicted["ron_ohm"], rel=0.25)
+
+
+def test_driver_power(tmp_path):
+    values, predicted = simulate(tmp_path, "pdrv.sp")
+    assert values["pdrv_mw"] == pytest.approx(predicted["pdrv_mw"], rel=0.25)
+
+
+@pytest.mark.parametrize("corner", ["tt", "fast_cold temp=27"])
+def test_off_state(tmp_path, corner):
+    values, predicted = simulate(tmp_path, "off.sp", corner)
+    assert values["leak_na"] == pytest.approx(predicted["leak_na"], rel=0.25)
+    assert values["split_n"] == pytest.approx(predicted["split_n"], abs=0.02)

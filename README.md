@@ -1,0 +1,39 @@
+# sicdsize
+
+sicdsize sizes a power-gated class-D unit amplifier and its driver for an open process kit, and generates its netlist and layout. The cell, `classd_unit`, is a stacked PMOS and NMOS output pair driven by a tapered, cascode-gated inverter chain, after the unit amplifier of "A High-Voltage-Enabled Class-D Polar PA Using Interactive AM-AM Modulation, Dynamic Matching, and Power-Gating for Average PAE Enhancement" (Section III-B). With EN low both output devices are off, a split keeper of diode-connected PMOS devices holds the output at half the supply, and the output device of the N branch is held on for a few load time constants so that the tank rings down before it is released.
+
+The tool derives device tables from ngspice runs at every condition of the specification, sizes the cell from device equations, writes the sizing record `designs/<kit>/classd_unit.toml`, and generates the schematic netlist with Hdl21 and the layout with the kit's own device generators.
+
+| Kit | Devices | Carrier | Supply | Load per unit |
+|---|---|---|---|---|
+| `sg13g2` | IHP SG13G2 sg13_lv_nmos, sg13_lv_pmos | 2.4 GHz | 1.5 V | 77.5 ohm, Q 5 |
+
+## Use
+
+Both commands start from a fresh clone and do their own set-up, including the virtual environments in `.venvs/`.
+
+```
+make run            # size, build and sign off the SG13G2 cell (KIT=sg13g2 is the default)
+make test           # build every kit, run the unit tests and every sign-off run
+```
+
+The individual steps are `python -m sicdsize characterise|size|build --kit sg13g2`, `make build` and `make signoff`.
+
+## Requirements
+
+- Python 3.11 or later, with `venv` and network access to PyPI for `ihp-hdl21` and `pytest`.
+- ngspice 45 with OSDI, KLayout 0.30 with its Python module, and Magic, on `PATH`.
+- `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`.
+- `signoff`, the sign-off command of this workplace, on `PATH`. It judges DRC, LVS, extraction, the specification over corners and mismatch, the committed views and the planted faults. The project writes no check of its own for any of these, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `sicdsize/` | kits, evaluation points, batch runner, characterisation, equations, sizing, generators |
+| `designs/<kit>/classd_unit.toml` | sizing records, written by `sicdsize size` |
+| `layout/<kit>/` | layout generators |
+| `benches/` | ngspice testbenches and their post scripts |
+| `signoff/` | sign-off configurations, the locked specification and the open items |
+| `doc/` | reference manual, design review and reports |
+| `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
