@@ -27,21 +27,25 @@ class Kit:
     # design targets of the first equation set
     pout_target: float = 0.78
     edge_ps: float = 50.0
-    final_fanout: float = 4.0
-    xfp_series: float = 0.45
-    xfn_series: float = 2.2
+    final_fanout: float = 4.9
+    xfp_series: float = 0.5
+    xfn_series: float = 1.9
     taper: float = 4.0
     beta: float = 2.0
     cin_max_ff: float = 5.0
     hold_um: float = 0.3
     keeper_margin: float = 5.0
     keeper_budget_na: float = 80.0
-    leak_margin: float = 0.85
+    leak_margin: float = 0.9
     lone_leak_na: float = 10.0
     split_band: float = 0.08
     load_time_constants: float = 3.0
     finger_um: float = 5.0
     rms_margin: float = 1.2
+    # wiring allowance from an extraction of a generated layout
+    wire_ff: float = 4.0
+    wire_fraction: float = 0.1
+    out_wire_ff: float = 80.0
 
     @property
     def limits(self):

@@ -6,6 +6,7 @@ from . import equations, points, topology
 
 LEAK_ROWS = ("leak_off",)
 SPLIT_ROWS = ("split_mp", "split_mn", "split_mp_mc", "split_mn_mc")
+STATIC = ("EN", "ENL", "ENLB", "D")
 POWER_ROWS = ("pout_ratio", "drain_eff")
 
 
@@ -30,19 +31,36 @@ def _fingers(kit, width, finger=None):
 
 def _device(kit, width, length=None, finger=None):
     width, count = _fingers(kit, width, finger)
-    return {"w": width, "l": round(length or kit.lmin, 3), "ng": count}
+    return {"w": width, "l": round(length or kit.lmin, 2), "ng": count}
 
 
-def _long_enough(kit, tables, leak_points, kind, width):
+def _long_enough(kit, tables, leak_points, kind, width, drawn=None):
     """A device on a static gate that holds the full supply alone when parked: the shortest length from the
     leakage table that keeps it within its share of the driver's budget, widened to keep its on-resistance."""
-    lengths = sorted({float(key.split("_")[1]) for key in next(iter(tables.values()))["leak"]})
+    drawn = drawn or kit.lmin
+    lengths = sorted(length for length in {float(key.split("_")[1]) for key in next(iter(tables.values()))["leak"]} if length >= drawn)
     for length in lengths:
-        wide = width * length / kit.lmin
+        wide = width * length / drawn
         worst = max(_leak(tables[point.name], kind, length, tables[point.name]["vdd"]) * wide for point in leak_points)
         if worst <= kit.lone_leak_na * 1e-9:
             return _device(kit, wide, length)
     raise SizingError(f"no length in the leakage table keeps a {width:.1f} um {kind}mos within {kit.lone_leak_na} nA")
+
+
+def _length_for(lengths, current):
+    """Channel length of the weak pull-up for a saturation current, interpolated in log-log."""
+    logs = [(math.log(length), math.log(value)) for length, value in lengths]
+    falling = sorted(logs, key=lambda pair: pair[1])
+    return math.exp(equations.interpolate([y for _, y in falling], [x for x, _ in falling], math.log(current)))
+
+
+def _alone_when_parked(device, stages):
+    for level in (0, 1):
+        nodes = parked_nodes(stages, level)
+        on = nodes[device.g] == (1 if device.kind == "nmos" else 0)
+        if not on and None not in (nodes[device.d], nodes[device.s]) and nodes[device.d] != nodes[device.s]:
+            return True
+    return False
 
 
 def _gate_cap(table, kind):
@@ -50,12 +68,23 @@ def _gate_cap(table, kind):
     return table[f"qg_{kind}"] / table["vdd"]
 
 
+def _wired(kit, gate_ff):
+    """A node's gate load with the kit's wiring allowance."""
+    return gate_ff * (1 + kit.wire_fraction) + kit.wire_ff
+
+
 def _chain(kit, load_ff, typical):
-    """Odd number of inverters and their input capacitances, from the IN gate to the final stages."""
+    """Odd number of inverters and their input capacitances, from the IN gate to the final stages.
+
+    Each stage drives taper times its own input capacitance, wiring included, so the early stages do not
+    shrink below what their wires need."""
     for stages in (1, 3, 5, 7, 9):
-        first = load_ff / kit.taper ** (stages + 1)
-        if first <= kit.cin_max_ff:
-            return stages, [first * kit.taper ** index for index in range(stages + 1)]
+        inputs, load = [], _wired(kit, load_ff)
+        for _ in range(stages + 1):
+            inputs.insert(0, load / kit.taper)
+            load = _wired(kit, inputs[0])
+        if inputs[0] <= kit.cin_max_ff:
+            return stages, inputs
     raise SizingError(f"no chain of up to 9 stages brings {load_ff:.0f} fF down to the IN limit of {kit.cin_max_ff} fF")
 
 
@@ -142,8 +171,8 @@ def size(kit, tables, say=print):
     }
 
     # final stages, skewed for the guard time
-    final_p = devices["MP"]["w"] / kit.final_fanout
-    final_n = devices["MN"]["w"] / kit.final_fanout
+    final_p = devices["MP"]["w"] * (1 + kit.wire_fraction) / kit.final_fanout
+    final_n = devices["MN"]["w"] * (1 + kit.wire_fraction) / kit.final_fanout
     devices["XFP_P"] = _device(kit, final_p)
     devices["XFP_N"] = devices["XFP_C"] = _device(kit, final_p * kit.xfp_series)
     devices["XFN_N"] = _device(kit, final_n)
@@ -169,12 +198,20 @@ def size(kit, tables, say=print):
     xe3_ff = devices["XE3_P"]["w"] * cap_p + devices["XE3_N"]["w"] * cap_n
     devices["XE2_P"], devices["XE2_N"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.taper, typical)
     devices["XE1_N"] = _device(kit, kit.hold_um)
-    node_ff = devices["XE2_P"]["w"] * cap_p + devices["XE2_N"]["w"] * cap_n + (devices["XE1_N"]["w"] + kit.wmin) * typical["qd_n"] / typical["vdd"] * 1e15
+    node_ff = _wired(kit, devices["XE2_P"]["w"] * cap_p + devices["XE2_N"]["w"] * cap_n) + (devices["XE1_N"]["w"] + kit.wmin) * typical["qd_n"] / typical["vdd"] * 1e15
     delay = kit.load_time_constants * 2 * q_load / (2 * math.pi * fc)
-    wanted = node_ff * 1e-15 * typical["vdd"] / 2 / delay
+    charge = node_ff * 1e-15 * typical["vdd"] / 2
     lengths = sorted((float(length), current) for length, current in typical["weak"].items())
-    length = next((length for length, current in lengths if current <= wanted), lengths[-1][0])
+    length = _length_for(lengths, charge / delay)
     devices["XE1_P"] = _device(kit, kit.wmin, max(length, kit.lmin))
+    current = math.exp(equations.interpolate([math.log(x) for x, _ in lengths], [math.log(y) for _, y in lengths], math.log(devices["XE1_P"]["l"])))
+    predicted_delay = charge / current
+
+    # static gates that hold the full supply alone when parked
+    probe = {"devices": devices | {"MBP1": devices["XE1_N"], "MBN1": devices["XE1_N"]}}
+    for device in topology.subckt_devices(probe, "classd_driver"):
+        if device.g in STATIC and _alone_when_parked(device, stages):
+            devices[device.name] = _long_enough(kit, tables, leak_points, device.kind[0], device.w, device.l)
 
     # keeper: the weakest shape and count that hold the split at every split and leakage point
     split_points = [point for row in rows if row.name in SPLIT_ROWS for point in row.points if not point.seed]
@@ -207,9 +244,9 @@ def size(kit, tables, say=print):
                 ron = (equations.on_resistance(table["ron_n"], devices["MN"]["w"]) + equations.on_resistance(table["ron_p"], devices["MP"]["w"])) / 2
                 entry["ron_ohm"] = round(ron, 3)
                 entry["pout_ratio"] = round(equations.pout_ratio(point.vdd, r_load, ron, fc, kit.edge_ps * 1e-12), 4)
-                switched = _switched_charge(record, table)
+                switched = _switched_charge(kit, record, table)
                 entry["pdrv_mw"] = round(equations.switching_power(switched, point.vdd, fc) * 1e3, 4)
-                drain = (devices["MN"]["w"] * table["qd_n"] + devices["MP"]["w"] * table["qd_p"]) * point.vdd * fc
+                drain = ((devices["MN"]["w"] * table["qd_n"] + devices["MP"]["w"] * table["qd_p"]) + kit.out_wire_ff * 1e-15 * point.vdd) * point.vdd * fc
                 p_out = equations.output_power(point.vdd, r_load, ron, fc, kit.edge_ps * 1e-12)
                 entry["de"] = round(equations.drain_efficiency(p_out, ron, r_load, drain, equations.switching_power(switched, point.vdd, fc)), 4)
             if row.name in SPLIT_ROWS + LEAK_ROWS + ("leak_hot",):
@@ -223,21 +260,22 @@ def size(kit, tables, say=print):
     return {
         "kit": kit.name, "cell": "classd_unit",
         "targets": {"pout_ratio": kit.pout_target, "edge_ps": kit.edge_ps, "ron_ohm": round(r_target, 3), "worst_point": worst_n.name,
-                    "cin_max_ff": kit.cin_max_ff, "in_ff": round(inputs[0], 3), "chain_stages": stages, "disable_ns": round(delay * 1e9, 3)},
+                    "cin_max_ff": kit.cin_max_ff, "in_ff": round(inputs[0], 3), "chain_stages": stages,
+                    "disable_target_ns": round(delay * 1e9, 3), "disable_ns": round(predicted_delay * 1e9, 3)},
         "currents": currents,
         "devices": record["devices"],
         "predicted": predicted,
     }
 
 
-def _switched_charge(record, table):
-    """Charge taken from VDD each period: gates of every stage the chain drives, and the driver's drains."""
-    charge = 0.0
+def _switched_charge(kit, record, table):
+    """Charge taken from VDD each period on every node that the chain switches: gates, the driver's drains and
+    the wiring allowance."""
+    nodes = {}
     for device in topology.devices(record):
         kind = device.kind[0]
-        if device.g in ("IN", "EN", "ENL", "ENLB", "D") or device.name.startswith("MB"):
-            continue
-        charge += table[f"qg_{kind}"] * device.w
-        if device.subckt == "classd_driver" and device.d in ("GP", "GN", "C") or device.d.startswith("N"):
-            charge += table[f"qd_{kind}"] * device.w
-    return [charge]
+        if device.g not in STATIC + ("IN",) and not device.name.startswith("MB"):
+            nodes[device.g] = nodes.get(device.g, 0.0) + table[f"qg_{kind}"] * device.w * (1 + kit.wire_fraction)
+        if device.subckt == "classd_driver" and device.d not in ("FP", "FN") + STATIC:
+            nodes[device.d] = nodes.get(device.d, 0.0) + table[f"qd_{kind}"] * device.w
+    return [charge + kit.wire_ff * 1e-15 * table["vdd"] for charge in nodes.values()]

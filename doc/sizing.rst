@@ -1,0 +1,100 @@
+Sizing
+======
+
+``sicdsize size --kit K`` sizes ``classd_unit`` from the first equation set and writes ``designs/K/classd_unit.toml``. The record names every device with its total width ``w`` and length ``l`` in microns and its number of fingers ``ng``, and holds the targets it was sized for, the RMS currents for the layout and the figures the equations predict at every evaluation point. The netlist writer and the layout generator read the record through ``sicdsize/topology.py``, which holds the cell's devices and nets in one place.
+
+Evaluation points
+-----------------
+
+The tool simulates exactly where ``signoff`` judges the cell. The points are built from the kit's limits file: every corner for every row, each row's ``at`` conditions applied to every corner, and the mismatch samples at the typical corner. On SG13G2 this gives 35 points at 31 distinct conditions, among them ff at 1.65 V and 27 °C, where leak_off is binding.
+
+Device tables
+-------------
+
+``sicdsize characterise --kit K`` runs one deck per condition, each in its own folder with its own ``.spiceinit`` and one thread, with the model library and sections that ``signoff`` loads. The tables are cached in ``build/K/characterise/tables.json`` and rebuilt when the kit, the limits or the code of the tool changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Taken from
+   * - on-resistance per width, both flavours
+     - operating point, drain at 50 mV, gate at the point's supply
+   * - switched gate charge per width
+     - a 50 ps gate ramp with the drain ramping the other way, so that the Miller charge is counted
+   * - drain charge per width
+     - a 50 ps drain ramp with the device off
+   * - drain leakage per width against drain voltage
+     - a sweep from 0 to the supply with the gate at its off rail, at L 0.13, 0.18, 0.25 and 0.5 um
+   * - gate current per area
+     - operating point of an on device at the point's supply
+   * - keeper diode current against voltage
+     - a sweep of one diode-connected PMOS with its body on its source, for five geometries
+   * - saturation current of the weak pull-up
+     - operating point at half supply, minimum width, L from 0.5 to 6 um
+
+Equations
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - on-resistance
+     - R_on = r_on / W, with the mean of MP and MN for the output stage
+   * - output power
+     - V1 = (2 VDD / pi) sinc(fc t_r) R / (R + R_on), P_out = V1^2 / (2 R)
+   * - driver power
+     - P_drv = fc VDD sum(Q), over every node that the chain switches: gate charge, the driver's drain charge and the wiring allowance
+   * - drain loss
+     - P_D = (C_D + C_wire,OUT) VDD^2 fc
+   * - drain efficiency
+     - P_out / (P_out (1 + R_on / R) + P_D + P_drv)
+   * - off state
+     - OUT solves I_MP(VDD - V) + I_BP(VDD - V) = I_MN(V) + I_BN(V); the supply current adds the parked driver
+
+The first set has no short-circuit term in the driver power and no crowbar term for the output pair.
+
+Procedure
+---------
+
+1. The output pair gets equal on-resistance at the slowest point of the pa rows, the value that leaves pout_ratio at the kit's target once the output edges have taken their share.
+2. The final stages are a fixed fanout below the output pair's gates with their wiring allowance. XFP's series pull-down and XFN's series pull-up are set against the single device of the other edge, which sets the guard time.
+3. The chain has an odd number of inverters, so that it parks low. Counting back from the final stages, each stage drives ``taper`` times its input capacitance with its wiring allowance, until the input gate is within the kit's limit on IN capacitance.
+4. Every device on a static gate that holds the full supply alone when EN is low is drawn at the shortest length that keeps its leakage within 10 nA at the leak_off points, and widened in proportion.
+5. The weak pull-up of the late disable gets the length that charges node D to half supply in the kit's number of load time constants.
+6. The keeper is the geometry and count, from the diode table, with the least supply current at the leak_off points that holds the split within the kit's band at every corner.
+
+Kit targets (SG13G2)
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Value
+   * - pout_ratio at the slowest point, schematic
+     - 0.78
+   * - output edge time
+     - 50 ps
+   * - fanout of the final stages
+     - 4.9
+   * - XFP's series pull-down against its pull-up
+     - 0.5
+   * - XFN's series pull-up against its pull-down
+     - 1.9
+   * - taper of the chain
+     - 4
+   * - limit on IN capacitance
+     - 5 fF
+   * - split band about one half, at the corners
+     - 0.08
+   * - off-state supply current, share of the 200 nA limit
+     - 0.9
+   * - wiring allowance on each driver net
+     - 4 fF and 10% of its gate load
+   * - wiring allowance on OUT
+     - 80 fF
+
+The pout_ratio target, the fanout of the final stages, the two series factors and the taper were chosen once, during design, by an 80-trial TPE search over these five targets alone. Each trial sized the cell with the first equation set, added a lumped wiring capacitance to the schematic (OUT 80 fF, GP 45 fF, GN 25 fF, C 20 fF, 3 fF on each chain node, 15 fF on FN and FP), and ran the pa bench at the five corners; the search kept pout_ratio at 0.76 at slow_hot and raised the worst drain efficiency from 0.345 to 0.365 against the targets it started from. The tool does not repeat that search, and its own refinement loop is not built yet.
