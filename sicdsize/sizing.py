@@ -54,13 +54,14 @@ def _length_for(lengths, current):
     return math.exp(equations.interpolate([y for _, y in falling], [x for x, _ in falling], math.log(current)))
 
 
-def _alone_when_parked(device, stages):
-    for level in (0, 1):
-        nodes = parked_nodes(stages, level)
-        on = nodes[device.g] == (1 if device.kind == "nmos" else 0)
-        if not on and None not in (nodes[device.d], nodes[device.s]) and nodes[device.d] != nodes[device.s]:
-            return True
-    return False
+def parked_state(device, nodes):
+    """on, alone (off, holding the full supply), stacked (off, beside a floating node) or idle."""
+    if nodes[device.g] == (1 if device.kind == "nmos" else 0):
+        return "on"
+    drain, source = nodes[device.d], nodes[device.s]
+    if drain is None or source is None:
+        return "stacked"
+    return "alone" if drain != source else "idle"
 
 
 def _gate_cap(table, kind):
@@ -73,7 +74,7 @@ def _wired(kit, gate_ff):
     return gate_ff * (1 + kit.wire_fraction) + kit.wire_ff
 
 
-def _chain(kit, load_ff, typical):
+def _chain(kit, load_ff):
     """Odd number of inverters and their input capacitances, from the IN gate to the final stages.
 
     Each stage drives taper times its own input capacitance, wiring included, so the early stages do not
@@ -88,10 +89,10 @@ def _chain(kit, load_ff, typical):
     raise SizingError(f"no chain of up to 9 stages brings {load_ff:.0f} fF down to the IN limit of {kit.cin_max_ff} fF")
 
 
-def _inverter(kit, input_ff, typical, finger=None):
+def _inverter(kit, input_ff, typical):
     cap_n, cap_p = _gate_cap(typical, "n") * 1e15, _gate_cap(typical, "p") * 1e15
     unit = max(kit.wmin, input_ff / (cap_n + kit.beta * cap_p))
-    return _device(kit, kit.beta * unit, finger=finger), _device(kit, unit, finger=finger)
+    return _device(kit, kit.beta * unit), _device(kit, unit)
 
 
 def parked_nodes(chain_stages, level_in):
@@ -121,16 +122,12 @@ def driver_leakage(record, table):
         nodes = parked_nodes(stages, level_in)
         total = 0.0
         for device in devices:
-            gate = nodes[device.g]
-            on = gate == (1 if device.kind == "nmos" else 0)
-            kind = device.kind[0]
-            if on:
+            kind, state = device.kind[0], parked_state(device, nodes)
+            if state == "on":
                 total += table[f"ig_{kind}"] * device.w * device.l
-                continue
-            drain, source = nodes[device.d], nodes[device.s]
-            if drain is None or source is None:
+            elif state == "stacked":
                 total += _leak(table, kind, device.l, vdd / 2) * device.w / 2
-            elif drain != source:
+            elif state == "alone":
                 total += _leak(table, kind, device.l, vdd) * device.w
         worst = max(worst, total)
     return worst
@@ -184,7 +181,7 @@ def size(kit, tables, say=print):
     # tapered chain down to the IN limit
     cap_n, cap_p = _gate_cap(typical, "n") * 1e15, _gate_cap(typical, "p") * 1e15
     load_ff = (devices["XFP_P"]["w"] + devices["XFN_P"]["w"]) * cap_p + (devices["XFP_N"]["w"] + devices["XFN_N"]["w"]) * cap_n
-    stages, inputs = _chain(kit, load_ff, typical)
+    stages, inputs = _chain(kit, load_ff)
     for stage in range(1, stages + 1):
         devices[f"XD{stage}_P"], devices[f"XD{stage}_N"] = _inverter(kit, inputs[stage], typical)
     gate_unit = max(kit.wmin, inputs[0] / (kit.beta * cap_n + kit.beta * cap_p))
@@ -210,7 +207,7 @@ def size(kit, tables, say=print):
     # static gates that hold the full supply alone when parked
     probe = {"devices": devices | {"MBP1": devices["XE1_N"], "MBN1": devices["XE1_N"]}}
     for device in topology.subckt_devices(probe, "classd_driver"):
-        if device.g in STATIC and _alone_when_parked(device, stages):
+        if device.g in STATIC and any(parked_state(device, parked_nodes(stages, level)) == "alone" for level in (0, 1)):
             devices[device.name] = _long_enough(kit, tables, leak_points, device.kind[0], device.w, device.l)
 
     # keeper: the weakest shape and count that hold the split at every split and leakage point

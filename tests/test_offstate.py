@@ -6,7 +6,7 @@ import pytest
 from sicdsize import kits, offstate, points
 
 ROOT = Path(__file__).resolve().parent.parent
-LOG = ROOT / "tests/cases/offstate/run.log"
+LOG = ROOT / "tests/cases/offstate/run_log.txt"
 KIT = kits.kit("sg13g2")
 
 
