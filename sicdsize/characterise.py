@@ -107,7 +107,7 @@ def _tables(kit, point, run):
 
 
 def _digest(kit):
-    code = "".join(Path(__file__).parent.joinpath(name).read_text() for name in ("characterise.py", "kits.py", "points.py"))
+    code = "".join(Path(__file__).parent.joinpath(name).read_text() for name in ("characterise.py", "kits.py", "points.py", "runner.py"))
     return hashlib.sha256((code + kit.limits.read_text() + repr(kit)).encode()).hexdigest()[:16]
 
 

@@ -11,7 +11,8 @@ import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|failed)\b", re.M)
+# print gives "name = value", a measure adds its window; ngspice's own notes such as "Stack = 0 bytes." are neither
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|failed)(?=\s*$|\s+(?:from|at|targ|trig)\s*=)", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Undefined parameter|Unable to open|could not find a valid modelname|Too (few|many) parameters", re.I | re.M)
 
@@ -48,6 +49,8 @@ def parse(text):
 
 def read_table(path):
     """Rows of numbers from a file that wrdata or echo wrote."""
+    if not Path(path).is_file():
+        raise RunError(f"{path} was not written")
     rows = []
     for number, line in enumerate(Path(path).read_text().split("\n"), 1):
         if not line.strip():
