@@ -47,11 +47,10 @@ def _long_enough(kit, tables, leak_points, kind, width, drawn=None):
     raise SizingError(f"no length in the leakage table keeps a {width:.1f} um {kind}mos within {kit.lone_leak_na} nA")
 
 
-def _length_for(lengths, current):
-    """Channel length of the weak pull-up for a saturation current, interpolated in log-log."""
-    logs = [(math.log(length), math.log(value)) for length, value in lengths]
-    falling = sorted(logs, key=lambda pair: pair[1])
-    return math.exp(equations.interpolate([y for _, y in falling], [x for x, _ in falling], math.log(current)))
+def _log_interpolate(pairs, x):
+    """y at x from (x, y) pairs, linear in log-log."""
+    pairs = sorted((math.log(a), math.log(b)) for a, b in pairs)
+    return math.exp(equations.interpolate([a for a, _ in pairs], [b for _, b in pairs], math.log(x)))
 
 
 def parked_state(device, nodes):
@@ -199,16 +198,17 @@ def size(kit, tables, say=print):
     delay = kit.load_time_constants * 2 * q_load / (2 * math.pi * fc)
     charge = node_ff * 1e-15 * typical["vdd"] / 2
     lengths = sorted((float(length), current) for length, current in typical["weak"].items())
-    length = _length_for(lengths, charge / delay)
+    length = _log_interpolate([(current, length) for length, current in lengths], charge / delay)
     devices["XE1_P"] = _device(kit, kit.wmin, max(length, kit.lmin))
-    current = math.exp(equations.interpolate([math.log(x) for x, _ in lengths], [math.log(y) for _, y in lengths], math.log(devices["XE1_P"]["l"])))
-    predicted_delay = charge / current
+    predicted_delay = charge / _log_interpolate(lengths, devices["XE1_P"]["l"])
 
-    # static gates that hold the full supply alone when parked
-    probe = {"devices": devices | {"MBP1": devices["XE1_N"], "MBN1": devices["XE1_N"]}}
-    for device in topology.subckt_devices(probe, "classd_driver"):
-        if device.g in STATIC and any(parked_state(device, parked_nodes(stages, level)) == "alone" for level in (0, 1)):
-            devices[device.name] = _long_enough(kit, tables, leak_points, device.kind[0], device.w, device.l)
+    # static gates that hold the full supply alone when parked; all of them are fixed devices, none is in the chain
+    for name, nets in topology.FIXED.items():
+        entry = devices[name]
+        device = topology.Device(name, *nets, entry["w"], entry["l"], entry["ng"])
+        if device.subckt == "classd_driver" and device.g in STATIC and \
+                any(parked_state(device, parked_nodes(stages, level)) == "alone" for level in (0, 1)):
+            devices[name] = _long_enough(kit, tables, leak_points, device.kind[0], device.w, device.l)
 
     # keeper: the weakest shape and count that hold the split at every split and leakage point
     split_points = [point for row in rows if row.name in SPLIT_ROWS for point in row.points if not point.seed]
