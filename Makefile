@@ -12,12 +12,14 @@ all: build
 setup: .venvs/tool/.done .venvs/ihp/.done
 
 .venvs/tool/.done:
+	@echo "setup: .venvs/tool with pytest (about 10 s)"
 	rm -rf .venvs/tool
 	$(PYTHON) -m venv .venvs/tool
 	.venvs/tool/bin/pip install --quiet --disable-pip-version-check pytest==9.2.0
 	touch $@
 
 .venvs/ihp/.done:
+	@echo "setup: .venvs/ihp with ihp-hdl21 and its dependencies (about 40 s)"
 	rm -rf .venvs/ihp
 	$(PYTHON) -m venv .venvs/ihp
 	.venvs/ihp/bin/pip install --quiet --disable-pip-version-check ihp-hdl21==7.0.0
@@ -38,12 +40,18 @@ size: setup
 
 signoff: $(addprefix signoff-,$(KITS))
 
-$(addprefix signoff-,$(KITS)): signoff-%:
-	signoff run signoff/classd_$*.toml
+# signoff judges what was just built from the committed record, never what an earlier build left
+$(addprefix signoff-,$(KITS)): signoff-%: build-%
+	@echo "signoff: classd_$* takes about 10 minutes on two cores; each check prints a line as it ends"
+	@status=0; signoff run signoff/classd_$*.toml || status=$$?; \
+	  report=build/signoff/classd_$*; \
+	  echo; if [ -f $$report/spec/table.md ]; then echo "specification table ($$report/spec/table.md):"; cat $$report/spec/table.md; \
+	  else echo "no specification table: signoff wrote no $$report/spec/table.md"; fi; \
+	  echo; echo "report: $$report/report.json"; \
+	  exit $$status
 
 # the main job on one kit: size, build, sign off
 run: size
-	$(MAKE) --no-print-directory build-$(KIT)
 	$(MAKE) --no-print-directory signoff-$(KIT)
 
 unit: setup

@@ -114,17 +114,19 @@ def figures(times, en, out, vdd, fc):
     device = [max(abs(value), abs(vdd - value)) for value in out]
     settled_peak = max(window(times, device, reference_start, disabled))
 
-    found = {}
-    if reference >= MINIMUM_SWING * vdd:
-        index = 0
-        while enabled + (index + 1) * period <= disabled:
-            if swing(times, out, enabled + index * period, enabled + (index + 1) * period) >= WAKE_FRACTION * reference:
-                found["t90_ns"] = (index + 1) * period * 1e9
-                break
-            index += 1
-    else:
-        print(f"note: t90_ns is left out because the settled swing of {reference:.4g} V "
+    # a cell that never wakes has no settled peak to compare with, so it gets no figure at all
+    if reference < MINIMUM_SWING * vdd:
+        print(f"note: no figure is printed because the settled swing of {reference:.4g} V "
               f"is below {MINIMUM_SWING:.0%} of the {vdd:g} V supply", file=sys.stderr)
+        return {}
+
+    found = {}
+    index = 0
+    while enabled + (index + 1) * period <= disabled:
+        if swing(times, out, enabled + index * period, enabled + (index + 1) * period) >= WAKE_FRACTION * reference:
+            found["t90_ns"] = (index + 1) * period * 1e9
+            break
+        index += 1
 
     found["vpeak_ratio"] = max(window(times, device, enabled, enabled + STEP_PERIODS * period)) / settled_peak
     found["vpeak_dis_ratio"] = max(window(times, device, disabled, disabled + DISABLE_WINDOW)) / settled_peak

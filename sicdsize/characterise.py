@@ -3,6 +3,7 @@
 import hashlib
 import json
 import math
+import os
 from pathlib import Path
 
 from . import points, runner
@@ -86,6 +87,9 @@ def deck(kit, point):
 
 def _tables(kit, point, run):
     rows = run.tables["sweep.txt"]
+    expected = 2 * (2 * len(LEAK_LENGTHS) + len(KEEPER_SHAPES))
+    if len(rows[0]) != expected:
+        raise runner.RunError(f"{run.name}: sweep.txt has {len(rows[0])} columns, not {expected}; see {run.log}")
     volts = [row[0] for row in rows]
     columns = [[row[2 * index + 1] for row in rows] for index in range(len(rows[0]) // 2)]
     leak = {}
@@ -106,29 +110,63 @@ def _tables(kit, point, run):
     }
 
 
-def _digest(kit):
-    code = "".join(Path(__file__).parent.joinpath(name).read_text() for name in ("characterise.py", "kits.py", "points.py", "runner.py"))
-    return hashlib.sha256((code + kit.limits.read_text() + repr(kit)).encode()).hexdigest()[:16]
+FIGURES = ("ron_n", "ron_p", "ig_n", "ig_p", *(f"iweak_{round(length * 1000)}" for length in WEAK_LENGTHS),
+           "qg_n", "qd_n", "qg_p", "qd_p")
+
+
+def digest(kit):
+    """Key of the cached tables: this code, the limits, the kit, the PDK's path and every model file the decks load."""
+    key = hashlib.sha256()
+    for name in ("characterise.py", "kits.py", "points.py", "runner.py"):
+        key.update(Path(__file__).parent.joinpath(name).read_bytes())
+    key.update(kit.limits.read_bytes())
+    key.update(repr(kit).encode())
+    key.update(str(kit.pdk_root().resolve()).encode())
+    for path in kit.model_files():
+        key.update(str(path).encode() + b"\0" + path.read_bytes())
+    return key.hexdigest()[:16]
+
+
+def cached(path, key, say=print):
+    """The tables stored under this key, or None. An unreadable cache is a miss."""
+    if not path.exists():
+        return None
+    try:
+        stored = json.loads(path.read_text())
+        if stored["digest"] != key:
+            return None
+        found = stored["points"]
+        if not isinstance(found, dict) or not all(isinstance(table, dict) for table in found.values()):
+            raise TypeError("points is not a table of tables")
+        return found
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        say(f"{path} is unreadable ({type(error).__name__}: {error}); characterising again")
+        return None
+
+
+def store(path, key, found):
+    """Written beside the cache and renamed over it, so an interrupted write leaves the old file or none."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps({"digest": key, "points": found}, indent=1))
+    os.replace(partial, path)
 
 
 def characterise(kit, say=print):
-    """{point name: tables}, from the cache when neither the kit nor this code has changed."""
-    cache = kit.build / "characterise" / "tables.json"
-    digest = _digest(kit)
-    if cache.exists():
-        stored = json.loads(cache.read_text())
-        if stored.get("digest") == digest:
-            return stored["points"]
+    """{point name: tables}, from the cache when neither the kit, its models nor this code has changed."""
     chosen = points.conditions(kit.limits)
+    cache = kit.build / "characterise" / "tables.json"
+    key = digest(kit)
+    if (found := cached(cache, key, say)) is not None:
+        return found
     say(f"characterising {kit.name} at {len(chosen)} conditions")
-    runs = [runner.Run(point.name, deck(kit, point)) for point in chosen]
+    runs = [runner.Run(point.name, deck(kit, point), FIGURES) for point in chosen]
     runner.run_all(kit, runs, kit.build / "characterise" / "runs", tables=("sweep.txt",), say=say)
     by_condition = {point.condition: _tables(kit, point, run) for point, run in zip(chosen, runs)}
     found = {point.name: by_condition[point.condition] | {"point": point.name} for point in points.points(kit.limits)}
     for name, table in found.items():
-        for key in ("ron_n", "ron_p", "qg_n", "qg_p"):
-            if not (math.isfinite(table[key]) and table[key] > 0):
-                raise runner.RunError(f"characterisation at {name} gave {key} = {table[key]}")
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"digest": digest, "points": found}, indent=1))
+        for key_name in ("ron_n", "ron_p", "qg_n", "qg_p"):
+            if not (math.isfinite(table[key_name]) and table[key_name] > 0):
+                raise runner.RunError(f"characterisation at {name} gave {key_name} = {table[key_name]}")
+    store(cache, key, found)
     return found

@@ -2,12 +2,20 @@
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import characterise, kits, offstate, record, runner, sizing
+from . import characterise, equations, kits, offstate, points, record, runner, sizing
+
+EXPECTED = (kits.KitError, points.PointsError, record.RecordError, runner.RunError, sizing.SizingError, offstate.TableError,
+            equations.SolveError)
+
+
+class ToolError(RuntimeError):
+    pass
 
 
 def _say(text):
@@ -33,18 +41,42 @@ def cmd_size(kit, args):
 def cmd_build(kit, args):
     path = kit.record
     record.load(path)
-    netlist = kit.build / "classd_unit.spice"
-    gds = kit.build / "classd_unit.gds"
     python = kits.ROOT / kit.venv / "bin" / "python"
     if not python.exists():
         raise kits.KitError(f"{kit.venv} is missing: run make setup")
-    _say(f"netlist: {netlist.relative_to(kits.ROOT)}")
-    subprocess.run([str(python), "sicdsize/generators/classd_hdl21.py", "--kit", kit.name, str(path.relative_to(kits.ROOT)),
-                    str(netlist.relative_to(kits.ROOT))], cwd=kits.ROOT, check=True)
-    _say(f"layout: {gds.relative_to(kits.ROOT)}")
+    if shutil.which("klayout") is None:
+        raise kits.KitError("klayout is not on PATH")
     environment = os.environ | {"KLAYOUT_PATH": str(kit.pdk_root() / kit.pdk / "libs.tech/klayout")}
-    subprocess.run(["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", f"record={path.relative_to(kits.ROOT)}",
-                    "-rd", f"gds={gds.relative_to(kits.ROOT)}"], cwd=kits.ROOT, env=environment, check=True)
+
+    # both views are made aside and put in place together, so a failed build leaves no mixed pair
+    staging = kit.build / "staging"
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    views = {"netlist": "classd_unit.spice", "layout": "classd_unit.gds"}
+    made = {view: (staging / name).relative_to(kits.ROOT) for view, name in views.items()}
+    _say(f"netlist: {kit.build.relative_to(kits.ROOT) / views['netlist']}")
+    _tool("the netlist writer sicdsize/generators/classd_hdl21.py",
+          [str(python), "sicdsize/generators/classd_hdl21.py", "--kit", kit.name, str(path.relative_to(kits.ROOT)), str(made["netlist"])])
+    _say(f"layout: {kit.build.relative_to(kits.ROOT) / views['layout']}")
+    _tool(f"the layout generator layout/{kit.name}/classd_unit.py",
+          ["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", f"record={path.relative_to(kits.ROOT)}",
+           "-rd", f"gds={made['layout']}"], environment)
+    for view, name in views.items():
+        if not (kits.ROOT / made[view]).is_file() or not (kits.ROOT / made[view]).stat().st_size:
+            raise kits.KitError(f"the {view} was not written: {made[view]} is missing or empty")
+    for name in views.values():
+        (kit.build / name).unlink(missing_ok=True)
+    for name in views.values():
+        os.replace(staging / name, kit.build / name)
+    staging.rmdir()
+
+
+def _tool(what, command, environment=None):
+    """Runs a generator from the project's root; its own messages go straight through."""
+    done = subprocess.run(command, cwd=kits.ROOT, env=environment)
+    if done.returncode:
+        raise ToolError(f"{what} failed with exit code {done.returncode}")
 
 
 def cmd_offstate(kit, args):
@@ -63,10 +95,10 @@ def main(argv=None):
     try:
         kit = kits.kit(args.kit)
         COMMANDS[args.command](kit, args)
-    except (kits.KitError, record.RecordError, runner.RunError, sizing.SizingError, offstate.TableError) as error:
+    except EXPECTED + (ToolError,) as error:
         print(f"sicdsize: {error}", file=sys.stderr)
         return 2
-    except subprocess.CalledProcessError as error:
-        print(f"sicdsize: {error.cmd[0]} failed with exit code {error.returncode}", file=sys.stderr)
-        return 1
+    except OSError as error:
+        print(f"sicdsize: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
+        return 2
     return 0

@@ -2,9 +2,14 @@
 
 import dataclasses
 import os
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+# ".include FILE" or ".lib FILE SECTION"; a lone ".lib SECTION" opens a section and names no file
+REFERENCE = re.compile(r"^[ \t]*\.(?:include|inc)[ \t]+(\S+)|^[ \t]*\.lib[ \t]+(\S+)[ \t]+\S+", re.I | re.M)
 
 
 class KitError(ValueError):
@@ -77,6 +82,27 @@ class Kit:
             return [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()] + \
                    [f".include {folder}/sg13g2_bondpad.lib"]
         raise KitError(f"no model library is described for {self.name}")
+
+    def model_files(self):
+        """Every file that the model lines and the start-up file make ngspice read, nested includes too.
+        A .lib line names a whole file, so the set is the same at every process."""
+        root = self.pdk_root()
+        pending = [Path(line.split()[1]) for mismatch in (False, True) for line in self.model_lines("tt", mismatch)]
+        pending += [root / path for path in self.osdi]
+        found = []
+        while pending:
+            path = pending.pop()
+            if path in found:
+                continue
+            if not path.is_file():
+                raise KitError(f"{path} is missing from the kit")
+            found.append(path)
+            if path.suffix == ".osdi":
+                continue
+            for names in REFERENCE.findall(path.read_text(errors="replace")):
+                name = next(name for name in names if name)
+                pending.append(path.parent / name.strip("'\""))
+        return sorted(found)
 
     def spiceinit(self):
         root = self.pdk_root()

@@ -25,6 +25,7 @@ class RunError(RuntimeError):
 class Run:
     name: str
     deck: str
+    figures: tuple = ()
     folder: Path = None
     values: dict = dataclasses.field(default_factory=dict)
     tables: dict = dataclasses.field(default_factory=dict)
@@ -67,7 +68,10 @@ def read_table(path):
 
 
 def run_one(kit, run, tables=()):
-    run.folder.mkdir(parents=True, exist_ok=True)
+    # a file left by an earlier run must never pass for one of this run
+    if run.folder.exists():
+        shutil.rmtree(run.folder)
+    run.folder.mkdir(parents=True)
     (run.folder / ".spiceinit").write_text(kit.spiceinit())
     (run.folder / "deck.sp").write_text(run.deck)
     environment = {key: value for key, value in os.environ.items() if key not in ("HOME", "SPICE_USERINIT_DIR")}
@@ -80,6 +84,8 @@ def run_one(kit, run, tables=()):
         raise RunError(f"ngspice failed in {run.name} ({why}); see {run.log}")
     try:
         run.values = parse(done.stdout)
+        if missing := [name for name in run.figures if name not in run.values]:
+            raise RunError(f"ngspice printed no {', '.join(missing)}")
         run.tables = {name: read_table(run.folder / name) for name in tables}
     except RunError as error:
         raise RunError(f"{run.name}: {error}; see {run.log}") from None

@@ -51,9 +51,11 @@ def test_good_waveform(tmp_path):
 
 
 def test_never_wakes(tmp_path):
+    # no settled swing, so no peak ratio either
     done, figures = run_post(tmp_path, "never_wakes")
     assert done.returncode == 0, done.stderr
-    assert "t90_ns" not in figures
+    assert figures == {}
+    assert "no figure is printed" in done.stderr
 
 
 def test_late_wake_fails_the_row(tmp_path):

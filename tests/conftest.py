@@ -1,0 +1,52 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOLS = ROOT / "tests/cases/tools"
+
+
+class Project:
+    """A copy of the project's sources in a scratch folder, so a test can break its inputs and build."""
+
+    def __init__(self, folder):
+        self.root = folder
+        for name in ("sicdsize", "signoff", "designs", "layout", "benches"):
+            shutil.copytree(ROOT / name, folder / name)
+        shutil.copy(ROOT / "Makefile", folder / "Makefile")
+        (folder / ".venvs").symlink_to(ROOT / ".venvs")
+
+    def environment(self, tools=None, **changes):
+        environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+        if tools:
+            environment["PATH"] = f"{TOOLS / tools}{os.pathsep}{environment['PATH']}"
+        for key, value in changes.items():
+            if value is None:
+                environment.pop(key, None)
+            else:
+                environment[key] = value
+        return environment
+
+    def sicdsize(self, *words, tools=None, **changes):
+        return subprocess.run([sys.executable, "-m", "sicdsize", *words], cwd=self.root, capture_output=True, text=True,
+                              env=self.environment(tools, **changes))
+
+    def make(self, *words, tools=None, **changes):
+        return subprocess.run(["make", "--no-print-directory", *words], cwd=self.root, capture_output=True, text=True,
+                              env=self.environment(tools, **changes))
+
+
+@pytest.fixture
+def project(tmp_path):
+    return Project(tmp_path)
+
+
+def one_line_error(done, alone=True):
+    """An expected error ends the command with exit 2 and one line that starts with sicdsize:, with no traceback.
+    Alone, that line is all the command wrote to standard error."""
+    lines = done.stderr.strip().split("\n")
+    return done.returncode == 2 and "Traceback" not in done.stderr and lines[-1].startswith("sicdsize: ") and (len(lines) == 1 or not alone)

@@ -17,7 +17,27 @@ make run            # size, build and sign off the SG13G2 cell (KIT=sg13g2 is th
 make test           # build every kit, run the unit tests and every sign-off run
 ```
 
-The individual steps are `python -m sicdsize characterise|size|build --kit sg13g2`, `make build` and `make signoff`.
+| Command | Time on two cores | Run that measured it |
+|---|---|---|
+| `make run` | 16 min | a fresh clone of 9dcabbc with an empty HOME, 955 s |
+| `make test` | 11 min | `.ci/run` on a fresh clone of 9dcabbc with an empty HOME, 659 s |
+
+Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
+
+The individual steps are `make build`, `make signoff` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well.
+
+## Results
+
+| Result | Where |
+|---|---|
+| device tables of the characterisation | `build/sg13g2/characterise/tables.json`, and one folder per ngspice run under `runs/` |
+| sizing record | `designs/sg13g2/classd_unit.toml` (committed) |
+| schematic netlist and layout | `build/sg13g2/classd_unit.spice`, `build/sg13g2/classd_unit.gds` |
+| verdict of every check, with its figures | `build/signoff/classd_sg13g2/report.json` |
+| specification table | `build/signoff/classd_sg13g2/spec/table.md`, and every value at every point in `spec/values.csv` |
+| decks and logs of each run | `build/signoff/classd_sg13g2/` |
+
+The specification table has one line for each row of the specification: the row's description, its limit, the worst value over the corners and mismatch samples with the point where it was found, the least and greatest values, and a status of `met`, `missed`, `met (stretch)` or `missed (stretch)`. A stretch row gates nothing, so a missed stretch row shows in the table and in a `note:` under the spec check while the verdict can still be `SIGNOFF PASS`. A failure under a row of `signoff/pending` gives `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 ## Requirements
 
