@@ -53,6 +53,8 @@ Equations
      - P_out / (P_out (1 + R_on / R) + P_D + P_drv)
    * - off state
      - OUT solves I_MP(VDD - V) + I_BP(VDD - V) = I_MN(V) + I_BN(V); the supply current adds the parked driver
+   * - recovery after a disable
+     - t = sum of C dV / (I_MP(VDD - V) + I_BP(VDD - V) - I_MN(V) - I_BN(V)) from V = 0 to the lower split limit, with C the load's series capacitor, the drain charge of MP and MN over the supply and the wiring allowance on OUT
 
 The first set has no short-circuit term in the driver power and no crowbar term for the output pair.
 
@@ -61,10 +63,11 @@ Procedure
 
 1. The output pair gets equal on-resistance at the slowest point of the pa rows, the value that leaves pout_ratio at the kit's target once the output edges have taken their share.
 2. The final stages are a fixed fanout below the output pair's gates with their wiring allowance. XFP's series pull-down and XFN's series pull-up are set against the single device of the other edge, which sets the guard time.
-3. The chain has an odd number of inverters, so that it parks low. Counting back from the final stages, each stage drives ``taper`` times its input capacitance with its wiring allowance, until the input gate is within the kit's limit on IN capacitance.
-4. Every device on a static gate that holds the full supply alone when EN is low is drawn at the shortest length that keeps its leakage within 10 nA at the leak_off points, and widened in proportion.
-5. The weak pull-up of the late disable gets the length that charges node D to half supply in the kit's number of load time constants.
-6. The keeper is the geometry and count, from the diode table, with the least supply current at the leak_off points that holds the split within the kit's band at every corner.
+3. The enable synchroniser is drawn small, because apart from its IN gates it switches only when EN moves. Its devices are at the kit's latch size (0.3 um), except the IN gates off the set paths, which are at the minimum width (0.15 um) to leave room under the limit on IN capacitance, and the slave's pull-up, which holds ENC high against the coupling from the input gate's series node while the chain runs and takes the width of the input gate's devices.
+4. The chain has an odd number of inverters, so that it parks low. Counting back from the final stages, each stage drives ``taper`` times its input capacitance with its wiring allowance, until the input gate fits in what the synchroniser leaves of the kit's limit on IN capacitance.
+5. Every device on a static gate that holds the full supply alone when EN is low is drawn at the shortest length that keeps its leakage within 10 nA at the leak_off points, and widened in proportion.
+6. The late disable is sized by the edges that follow EN's rise, which must take MN back within a fraction of a period: XE1_N, XE2_P and XE3_N each drive their load with the chain's taper. The edges that follow EN's fall are slow by design, so XE2_N and XE3_P are at hold size, which also keeps their gate current small while the cell is parked. The weak pull-up gets the length that charges node D to half supply in the kit's number of load time constants.
+7. The keeper is the geometry and count, from the diode table, with the least supply current at the leak_off points that holds the split within the kit's band at every corner.
 
 Kit targets (SG13G2)
 --------------------
@@ -88,6 +91,8 @@ Kit targets (SG13G2)
      - 4
    * - limit on IN capacitance
      - 5 fF
+   * - width of the synchroniser's devices
+     - 0.3 um
    * - split band about one half, at the corners
      - 0.08
    * - off-state supply current, share of the 200 nA limit

@@ -69,6 +69,20 @@ def keeper_half(volts, diode, count, v):
     return interpolate(volts, diode, v / count)
 
 
+def recharge_time(capacitance, current, v_from, v_to, steps=400):
+    """Time for current(v) to carry a capacitance from v_from to v_to: the sum of C dv / i over the way."""
+    if capacitance <= 0 or v_to <= v_from:
+        raise SolveError("a recharge needs a positive capacitance and a rising voltage")
+    step = (v_to - v_from) / steps
+    total = 0.0
+    for index in range(steps):
+        flow = current(v_from + (index + 0.5) * step)
+        if not flow > 0:
+            raise SolveError(f"the charging current stops at {v_from + (index + 0.5) * step:.3f} V, short of {v_to:.3f} V")
+        total += capacitance * step / flow
+    return total
+
+
 def solve_off(vdd, pull_up, pull_down, steps=80):
     """The output voltage where the current from VDD equals the current to VSS.
 

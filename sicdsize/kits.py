@@ -39,6 +39,8 @@ class Kit:
     beta: float = 2.0
     cin_max_ff: float = 5.0
     hold_um: float = 0.3
+    latch_um: float = 0.3
+    late_taper: float = 16.0
     keeper_margin: float = 5.0
     keeper_budget_na: float = 80.0
     leak_margin: float = 0.9

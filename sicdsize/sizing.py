@@ -6,7 +6,9 @@ from . import equations, points, topology
 
 LEAK_ROWS = ("leak_off",)
 SPLIT_ROWS = ("split_mp", "split_mn", "split_mp_mc", "split_mn_mc")
-STATIC = ("EN", "ENL", "ENLB", "D")
+# nets that hold still while the cell runs: the enables and every node of the synchroniser but its IN gates
+SYNC = ("QM", "QMB", "SL", "SLB", "ENC", "M1", "M2", "M3", "S1", "S2")
+STATIC = ("EN", "ENL", "ENLB", "D") + SYNC
 POWER_ROWS = ("pout_ratio", "drain_eff")
 
 
@@ -73,19 +75,20 @@ def _wired(kit, gate_ff):
     return gate_ff * (1 + kit.wire_fraction) + kit.wire_ff
 
 
-def _chain(kit, load_ff):
+def _chain(kit, load_ff, budget_ff):
     """Odd number of inverters and their input capacitances, from the IN gate to the final stages.
 
     Each stage drives taper times its own input capacitance, wiring included, so the early stages do not
-    shrink below what their wires need."""
+    shrink below what their wires need. The IN gate gets what the synchroniser leaves of the IN limit."""
     for stages in (1, 3, 5, 7, 9):
         inputs, load = [], _wired(kit, load_ff)
         for _ in range(stages + 1):
             inputs.insert(0, load / kit.taper)
             load = _wired(kit, inputs[0])
-        if inputs[0] <= kit.cin_max_ff:
+        if inputs[0] <= budget_ff:
             return stages, inputs
-    raise SizingError(f"no chain of up to 9 stages brings {load_ff:.0f} fF down to the IN limit of {kit.cin_max_ff} fF")
+    raise SizingError(f"no chain of up to 9 stages brings {load_ff:.0f} fF down to the {budget_ff:.2f} fF that the IN limit "
+                      f"of {kit.cin_max_ff} fF leaves beside the synchroniser")
 
 
 def _inverter(kit, input_ff, typical):
@@ -97,7 +100,8 @@ def _inverter(kit, input_ff, typical):
 def parked_nodes(chain_stages, level_in):
     """Logic level of each driver node with EN low and the chain parked; None for a floating stack node."""
     nodes = {"IN": level_in, "EN": 0, "N1": 1, "G1": 1 if level_in else None, "GP": 1, "GN": 0, "FP": None, "FN": 0,
-             "D": 1, "ENLB": 0, "ENL": 1, "VDD": 1, "VSS": 0}
+             "D": 1, "ENLB": 0, "ENL": 1, "VDD": 1, "VSS": 0,
+             "QMB": 1, "QM": 0, "M1": None, "M2": None, "M3": 1, "SL": 0, "SLB": 1, "ENC": 0, "S1": 0, "S2": None if level_in else 1}
     level = 1
     for stage in range(1, chain_stages + 1):
         level = 1 - level
@@ -132,9 +136,9 @@ def driver_leakage(record, table):
     return worst
 
 
-def off_state(record, table, keeper_shape, count):
-    """(split_n, supply current in A) of the whole cell with EN low."""
-    vdd, volts = table["vdd"], table["volts"]
+def _branches(record, table, keeper_shape, count):
+    """Currents of the upper and lower branch at OUT, power device and keeper half, each of the voltage across it."""
+    volts = table["volts"]
     devices = {device.name: device for device in topology.devices(record)}
     mp, mn = devices["MP"], devices["MN"]
     diode = table["keeper"][keeper_shape]
@@ -145,8 +149,25 @@ def off_state(record, table, keeper_shape, count):
     def down(v):
         return _leak(table, "n", mn.l, v) * mn.w + equations.keeper_half(volts, diode, count, v)
 
+    return up, down
+
+
+def off_state(record, table, keeper_shape, count):
+    """(split_n, supply current in A) of the whole cell with EN low."""
+    vdd = table["vdd"]
+    up, down = _branches(record, table, keeper_shape, count)
     out = equations.solve_off(vdd, up, down)
     return out / vdd, up(vdd - out) + driver_leakage(record, table)
+
+
+def recovery(kit, record, table, keeper_shape, count, c_load, share):
+    """Seconds from MN's release, with OUT and the load's series capacitor at VSS, until OUT holds share of the
+    supply. The keeper and the power pair's leakage charge the series capacitor and OUT's own drain capacitance."""
+    vdd = table["vdd"]
+    up, down = _branches(record, table, keeper_shape, count)
+    devices = {device.name: device for device in topology.devices(record)}
+    c_out = (devices["MP"].w * table["qd_p"] + devices["MN"].w * table["qd_n"]) / vdd + kit.out_wire_ff * 1e-15
+    return equations.recharge_time(c_load + c_out, lambda v: up(vdd - v) - down(v), 0.0, share * vdd)
 
 
 def size(kit, tables, say=print):
@@ -177,24 +198,52 @@ def size(kit, tables, say=print):
     devices["XFN_C"] = _long_enough(kit, tables, leak_points, "p", final_n * kit.xfn_series)
     devices["XFP_H"] = devices["XFN_H"] = _device(kit, kit.hold_um)
 
-    # tapered chain down to the IN limit
+    # enable synchroniser: latch-size devices, since only its IN gates move at the carrier. The set paths, which
+    # decide how close to an edge of IN the master can still be resolved in time, are twice that, and the IN gates
+    # off them are the smallest.
     cap_n, cap_p = _gate_cap(typical, "n") * 1e15, _gate_cap(typical, "p") * 1e15
+    for name, nets in topology.FIXED.items():
+        if name.startswith(("XM_", "XS_")):
+            devices[name] = _device(kit, kit.wmin if nets[3] == "IN" else kit.latch_um)
+    for name in ("XM_NE", "XM_NL", "XS_PQ", "XS_NQ", "XS_IN"):
+        devices[name] = _device(kit, 2 * kit.latch_um)
+    devices["XM_NI"] = devices["XS_IP"] = _device(kit, kit.latch_um)
+    fixed_in_ff = sum(devices[name]["w"] * (cap_p if nets[1] == "pmos" else cap_n)
+                      for name, nets in topology.FIXED.items() if name.startswith(("XM_", "XS_")) and nets[3] == "IN" and name != "XS_PI")
+
+    # tapered chain down to what the synchroniser leaves of the IN limit, with the slave's IN gate at latch size
     load_ff = (devices["XFP_P"]["w"] + devices["XFN_P"]["w"]) * cap_p + (devices["XFP_N"]["w"] + devices["XFN_N"]["w"]) * cap_n
-    stages, inputs = _chain(kit, load_ff)
+    stages, inputs = _chain(kit, load_ff, kit.cin_max_ff - fixed_in_ff - kit.latch_um * cap_p)
     for stage in range(1, stages + 1):
         devices[f"XD{stage}_P"], devices[f"XD{stage}_N"] = _inverter(kit, inputs[stage], typical)
     gate_unit = max(kit.wmin, inputs[0] / (kit.beta * cap_n + kit.beta * cap_p))
     devices["XG_PA"] = devices["XG_PB"] = _device(kit, kit.beta * gate_unit)
     devices["XG_NA"] = devices["XG_NB"] = _device(kit, kit.beta * gate_unit)
 
-    # late disable: a weak pull-up charges D for a few load time constants
-    enlb_ff = (devices["XFP_C"]["w"] + devices["XFP_H"]["w"]) * cap_n
+    # the slave's IN gate, on the slowest set path, takes what is left under the IN limit, up to twice the latch
+    # size; ENC is buffered by devices as wide as the input gate's, which hold it against the coupling from G1
+    spare_um = (kit.cin_max_ff - inputs[0] - fixed_in_ff) / cap_p
+    devices["XS_PI"] = _device(kit, min(2 * kit.latch_um, math.floor(spare_um * 100) / 100))
+    devices["XS_OP"], devices["XS_ON"] = devices["XG_PB"], devices["XG_NB"]
+
+    # a falling EN must reach ENC within a period whatever IN does, so the asynchronous reset path
+    # (XM_PE, XS_NQ, XS_IP, XS_ON) is as strong as the input gate where it drives a gate of the chain
+    devices["XM_PE"] = devices["XG_PB"]
+    sync_in_ff = fixed_in_ff + devices["XS_PI"]["w"] * cap_p
+
+    # late disable: a weak pull-up charges D for a few load time constants. The edges that follow EN's rise take
+    # MN back within a fraction of a period and drive with the chain's taper; the edges that follow EN's fall
+    # drive with the slower late taper, which also keeps the gate current of the devices that are on while parked.
+    enlb_ff = (devices["XFP_C"]["w"] + devices["XFP_H"]["w"] + devices["XM_NL"]["w"]) * cap_n + devices["XM_PL"]["w"] * cap_p
     enl_ff = devices["XFN_C"]["w"] * cap_p + devices["XFN_H"]["w"] * cap_n
-    devices["XE3_P"], devices["XE3_N"] = _inverter(kit, enl_ff / kit.taper, typical)
+    devices["XE3_N"] = _inverter(kit, enl_ff / kit.taper, typical)[1]
+    devices["XE3_P"] = _inverter(kit, enl_ff / kit.late_taper, typical)[0]
     xe3_ff = devices["XE3_P"]["w"] * cap_p + devices["XE3_N"]["w"] * cap_n
-    devices["XE2_P"], devices["XE2_N"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.taper, typical)
-    devices["XE1_N"] = _device(kit, kit.hold_um)
-    node_ff = _wired(kit, devices["XE2_P"]["w"] * cap_p + devices["XE2_N"]["w"] * cap_n) + (devices["XE1_N"]["w"] + kit.wmin) * typical["qd_n"] / typical["vdd"] * 1e15
+    devices["XE2_P"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.taper, typical)[0]
+    devices["XE2_N"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.late_taper, typical)[1]
+    d_ff = _wired(kit, devices["XE2_P"]["w"] * cap_p + devices["XE2_N"]["w"] * cap_n)
+    devices["XE1_N"] = _inverter(kit, d_ff / kit.taper, typical)[1]
+    node_ff = d_ff + (devices["XE1_N"]["w"] + kit.wmin) * typical["qd_n"] / typical["vdd"] * 1e15
     delay = kit.load_time_constants * 2 * q_load / (2 * math.pi * fc)
     charge = node_ff * 1e-15 * typical["vdd"] / 2
     lengths = sorted((float(length), current) for length, current in typical["weak"].items())
@@ -250,6 +299,9 @@ def size(kit, tables, say=print):
                 split, leak = off_state(record, table, shape, count)
                 entry["split_n"] = round(split, 4)
                 entry["leak_na"] = round(leak * 1e9, 2)
+            if row.name in SPLIT_ROWS and not point.seed:
+                c_load = 1 / (2 * math.pi * fc * q_load * r_load)
+                entry["recover_us"] = round(recovery(kit, record, table, shape, count, c_load, _row(rows, "split_mn").low) * 1e6, 3)
 
     v1 = equations.fundamental(max(point.vdd for point in pa_points), r_load, 0.0)
     out_rms = v1 / r_load / math.sqrt(2) * 1e3
@@ -257,7 +309,7 @@ def size(kit, tables, say=print):
     return {
         "kit": kit.name, "cell": "classd_unit",
         "targets": {"pout_ratio": kit.pout_target, "edge_ps": kit.edge_ps, "ron_ohm": round(r_target, 3), "worst_point": worst_n.name,
-                    "cin_max_ff": kit.cin_max_ff, "in_ff": round(inputs[0], 3), "chain_stages": stages,
+                    "cin_max_ff": kit.cin_max_ff, "in_ff": round(inputs[0] + sync_in_ff, 3), "chain_stages": stages,
                     "disable_target_ns": round(delay * 1e9, 3), "disable_ns": round(predicted_delay * 1e9, 3)},
         "currents": currents,
         "devices": record["devices"],

@@ -15,11 +15,33 @@ PORTS = {
     "classd_unit": ["IN", "EN", "OUT", "VDD", "VSS"],
 }
 FIXED = {
-    # input gate nand2(IN, EN)
+    # input gate nand2(IN, ENC)
     "XG_PA": ("classd_driver", "pmos", "N1", "IN", "VDD", "VDD"),
-    "XG_PB": ("classd_driver", "pmos", "N1", "EN", "VDD", "VDD"),
+    "XG_PB": ("classd_driver", "pmos", "N1", "ENC", "VDD", "VDD"),
     "XG_NA": ("classd_driver", "nmos", "N1", "IN", "G1", "VSS"),
-    "XG_NB": ("classd_driver", "nmos", "G1", "EN", "VSS", "VSS"),
+    "XG_NB": ("classd_driver", "nmos", "G1", "ENC", "VSS", "VSS"),
+    # enable synchroniser, master: QMB = not(EN and (QM or (IN and ENLB))), set while IN is high
+    "XM_NE": ("classd_driver", "nmos", "QMB", "EN", "M1", "VSS"),
+    "XM_NQ": ("classd_driver", "nmos", "M1", "QM", "VSS", "VSS"),
+    "XM_NI": ("classd_driver", "nmos", "M1", "IN", "M2", "VSS"),
+    "XM_NL": ("classd_driver", "nmos", "M2", "ENLB", "VSS", "VSS"),
+    "XM_PE": ("classd_driver", "pmos", "QMB", "EN", "VDD", "VDD"),
+    "XM_PQ": ("classd_driver", "pmos", "QMB", "QM", "M3", "VDD"),
+    "XM_PI": ("classd_driver", "pmos", "M3", "IN", "VDD", "VDD"),
+    "XM_PL": ("classd_driver", "pmos", "M3", "ENLB", "VDD", "VDD"),
+    "XM_IP": ("classd_driver", "pmos", "QM", "QMB", "VDD", "VDD"),
+    "XM_IN": ("classd_driver", "nmos", "QM", "QMB", "VSS", "VSS"),
+    # slave: SL = not(QMB or (SLB and IN)), set while IN is low, and buffered to ENC
+    "XS_NQ": ("classd_driver", "nmos", "SL", "QMB", "VSS", "VSS"),
+    "XS_NB": ("classd_driver", "nmos", "SL", "SLB", "S1", "VSS"),
+    "XS_NI": ("classd_driver", "nmos", "S1", "IN", "VSS", "VSS"),
+    "XS_PQ": ("classd_driver", "pmos", "SL", "QMB", "S2", "VDD"),
+    "XS_PB": ("classd_driver", "pmos", "S2", "SLB", "VDD", "VDD"),
+    "XS_PI": ("classd_driver", "pmos", "S2", "IN", "VDD", "VDD"),
+    "XS_IP": ("classd_driver", "pmos", "SLB", "SL", "VDD", "VDD"),
+    "XS_IN": ("classd_driver", "nmos", "SLB", "SL", "VSS", "VSS"),
+    "XS_OP": ("classd_driver", "pmos", "ENC", "SLB", "VDD", "VDD"),
+    "XS_ON": ("classd_driver", "nmos", "ENC", "SLB", "VSS", "VSS"),
     # final p stage nand2(C, ENLB)
     "XFP_P": ("classd_driver", "pmos", "GP", "C", "VDD", "VDD"),
     "XFP_H": ("classd_driver", "pmos", "GP", "ENLB", "VDD", "VDD"),

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -50,3 +51,17 @@ def one_line_error(done, alone=True):
     Alone, that line is all the command wrote to standard error."""
     lines = done.stderr.strip().split("\n")
     return done.returncode == 2 and "Traceback" not in done.stderr and lines[-1].startswith("sicdsize: ") and (len(lines) == 1 or not alone)
+
+
+def bench_deck(bench, cell, point, **params):
+    """A project bench as signoff would run it at a point: models, temperature, the point's parameters, the cell."""
+    from sicdsize import kits
+
+    kit = kits.kit("sg13g2")
+    title, body = Path(bench).read_text().split("\n", 1)
+    for key, value in params.items():
+        body, count = re.subn(rf"(?m)^\.param {key}=.*$", f".param {key}={value}", body)
+        assert count == 1, f"{bench} has no .param {key}"
+    lines = [title, *kit.model_lines(point.process), f".temp {point.temp}", f".param vdd={point.vdd}"]
+    lines += [f".param {key}={value}" for key, value in point.params] + [f".include {cell}"]
+    return "\n".join(lines) + "\n" + body

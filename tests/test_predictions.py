@@ -1,10 +1,16 @@
 """The sizing record's predictions against a second simulation at the typical point."""
 
+import dataclasses
+import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+from conftest import bench_deck
 
-from sicdsize import kits, points, record, runner
+from sicdsize import characterise, kits, points, record, runner, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tests/cases/decks"
@@ -40,3 +46,26 @@ def test_off_state(tmp_path, corner):
     values, predicted = simulate(tmp_path, "off.sp", corner)
     assert values["leak_na"] == pytest.approx(predicted["leak_na"], rel=0.25)
     assert values["split_n"] == pytest.approx(predicted["split_n"], abs=0.02)
+
+
+def test_split_recovery(tmp_path):
+    # the keeper and the pair's leakage recharge the series capacitor and OUT's drain capacitance; the schematic
+    # has no wiring, so the hand calculation leaves the wiring allowance out
+    point = next(point for point in points.points(KIT.limits) if point.name == "tt")
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST} is missing: make build first")
+    run = runner.run_all(KIT, [runner.Run("recover", bench_deck(ROOT / "benches/recover.sp", NETLIST, point))], tmp_path)[0]
+    environment = dict(os.environ, SIGNOFF_DIR=str(run.folder), SIGNOFF_VDD=str(point.vdd))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/recover_post.py")], capture_output=True, text=True, env=environment)
+    assert done.returncode == 0, done.stderr
+    measured = runner.parse(done.stdout)["recover_us"]
+
+    found = record.load(KIT.record)
+    keeper = found["devices"]["MBP1"]
+    count = sum(1 for name in found["devices"] if name.startswith("MBP"))
+    params = dict(point.params)
+    c_load = 1 / (2 * math.pi * params["fc"] * params["q_load"] * params["r_unit"])
+    table = characterise.characterise(KIT, say=lambda text: None)["tt"]
+    expected = sizing.recovery(dataclasses.replace(KIT, out_wire_ff=0.0), found, table, f"{keeper['w']:g}x{keeper['l']:g}", count,
+                               c_load, 0.4) * 1e6
+    assert measured == pytest.approx(expected, rel=0.2)

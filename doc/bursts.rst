@@ -1,0 +1,77 @@
+Burst operation
+===============
+
+The unit cell is switched in and out. A low-duty-cycle radio parks it between bursts, and in the later array each EN is one bit of an amplitude code, so EN can fall and rise again within nanoseconds. This page describes how the cell enters and leaves the parked state, the two benches that try it, and the limit on the time the off-state split takes to return.
+
+Enable path
+-----------
+
+EN reaches the cell by two paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Path
+     - EN falls
+     - EN rises
+   * - late disable (XE1 to XE3, nets D, ENLB, ENL)
+     - D rises through the weak pull-up XE1_P, so ENLB falls and ENL rises about three load time constants later (2 ns at tt) and MN is released
+     - D falls at once through XE1_N, ENL falls and MN is held on again through XFN
+   * - synchroniser (XM and XS, nets QM, QMB, ENC, ENCB)
+     - ENC falls at once, the input gate XG parks the chain low, MP is released and MN takes OUT
+     - the master sets while IN is high and ENLB is high, the slave passes it on at the next falling edge of IN, and the chain starts at the rising edge after that
+
+The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``ENC = not(QMB or (ENCB and IN))`` with ``ENCB = not ENC``. ENC therefore changes only while IN is low, when the input gate ignores it, and a decision of the master close to an edge of IN has half a period to settle before it can reach the chain. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier.
+
+A wake costs between one and two periods more than before the synchroniser. The wake bench's t90 stays at two periods (0.833 ns) at every corner, because XE1_N is sized to bring ENLB up within a fraction of a period after EN rises. With IN stopped the chain never restarts, so a cell that is enabled without a carrier stays parked with MN on.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - burst
+     - IN at the carrier. EN falls at 20 + ``en_shift`` periods, stays low for t_off and rises again. With ``burst = 0`` the eight values of t_off (0.2, 0.5, 1, 2, 3, 5, 10 and 30 ns) follow one another in one run, each EN fall 8 periods after the cell is back on and at the same phase. With ``burst = k`` case k runs, at phase (k - 1) div 8 quarter periods and with the ((k - 1) mod 8)-th t_off, and ``burst2`` and ``burst3`` add cases to the same run.
+     - ``reenable_ratio``, the largest power-device voltage from each EN fall to 6 periods after EN rises again, over the largest in the 4 periods before the first fall. Each case's ratio is echoed.
+   * - recover
+     - IN at the carrier, EN falls at 20 periods, IN stops two periods later. The step is held at a hundredth of a period until two periods after IN stops and may then grow to 10 ns. The run lasts 30 us.
+     - ``recover_us``, the time from EN falling until MP holds 40 to 60% of the supply and stays there to the end of the run; ``share_p_1us``, MP's share 1 us after EN falls. No figure is printed for a cell that has not recovered at the end of the run.
+
+Settling after a re-enable is 5 load time constants within the 8 periods between cases, so a case in the sweep reads as it does alone; ``tests/test_burst.py`` compares the fourth case at one phase, run both ways on the schematic at tt.
+
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Row
+     - Limit
+     - Points
+   * - reenable_overshoot
+     - at most 1.10
+     - the whole sweep at tt: four phases, eight values of t_off
+   * - reenable_overshoot_corners
+     - at most 1.10
+     - the three cases worst at tt, in one run at each of the four other corners
+   * - split_recovery
+     - at most 15 us
+     - every corner
+
+The limit of 1.10 is that of the locked rows step_overshoot and disable_overshoot, and it agrees with the 10% peak-voltage variation that "A High-Voltage-Enabled Class-D Polar PA ..." (Section III-B) reports while the amplitude code steps between all units off and all on.
+
+Limit on the split's recovery
+-----------------------------
+
+While the tank rings down, MN holds OUT at VSS and empties the load's series capacitor. After MN is released only the keeper and the leakage of the power pair charge that capacitor and OUT's own drain capacitance back to half supply, so the split of the specification, which is judged at the operating point, is reached some microseconds after a disable. During that time MP holds more than its share, up to the whole supply, as the off device of the pair does in every half period of normal operation.
+
+The limit follows from the shortest time for which a low-duty-cycle radio parks the amplifier between two of its own transmissions. In Bluetooth Low Energy two packets on the same channel are separated by the inter frame space T_IFS of 150 us (Bluetooth Core Specification, Volume 6, Part B, Section 4.1), and the transmitter turns to receive in that interval. The split must be back within a tenth of it, 15 us, so that the power devices hold the split for at least 90% of the shortest off interval and every wake that the protocol allows finds the cell in the state that the wake bench starts from. The factor of ten leaves room for the temperatures and supplies between the corners and for the spread of the keeper's current.
+
+The recovery is predicted by the sizing, which integrates C dV / I from OUT at VSS to 40% of the supply with the keeper's and the power pair's currents from the device tables. On the schematic at tt the prediction without the wiring allowance is 8% above the recover bench, which ``tests/test_predictions.py`` holds within 20%.
