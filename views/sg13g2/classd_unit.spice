@@ -11,7 +11,7 @@ xXG_PA
 + w='0.77u' l='0.13u' ng='1' m='1' 
 
 xXG_PB
-+ N1 EN VDD VDD 
++ N1 ENC VDD VDD 
 + sg13_lv_pmos
 + w='0.77u' l='0.13u' ng='1' m='1' 
 
@@ -21,7 +21,107 @@ xXG_NA
 + w='0.77u' l='0.13u' ng='1' m='1' 
 
 xXG_NB
-+ G1 EN VSS VSS 
++ G1 ENC VSS VSS 
++ sg13_lv_nmos
++ w='0.77u' l='0.13u' ng='1' m='1' 
+
+xXM_NE
++ QMB EN M1 VSS 
++ sg13_lv_nmos
++ w='0.6u' l='0.13u' ng='1' m='1' 
+
+xXM_NQ
++ M1 QM VSS VSS 
++ sg13_lv_nmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXM_NI
++ M1 IN M2 VSS 
++ sg13_lv_nmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXM_NL
++ M2 ENLB VSS VSS 
++ sg13_lv_nmos
++ w='0.6u' l='0.13u' ng='1' m='1' 
+
+xXM_PE
++ QMB EN VDD VDD 
++ sg13_lv_pmos
++ w='0.77u' l='0.13u' ng='1' m='1' 
+
+xXM_PQ
++ QMB QM M3 VDD 
++ sg13_lv_pmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXM_PI
++ M3 IN VDD VDD 
++ sg13_lv_pmos
++ w='0.15u' l='0.13u' ng='1' m='1' 
+
+xXM_PL
++ M3 ENLB VDD VDD 
++ sg13_lv_pmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXM_IP
++ QM QMB VDD VDD 
++ sg13_lv_pmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXM_IN
++ QM QMB VSS VSS 
++ sg13_lv_nmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXS_NQ
++ SL QMB VSS VSS 
++ sg13_lv_nmos
++ w='0.6u' l='0.13u' ng='1' m='1' 
+
+xXS_NB
++ SL SLB S1 VSS 
++ sg13_lv_nmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXS_NI
++ S1 IN VSS VSS 
++ sg13_lv_nmos
++ w='0.15u' l='0.13u' ng='1' m='1' 
+
+xXS_PQ
++ SL QMB S2 VDD 
++ sg13_lv_pmos
++ w='0.6u' l='0.13u' ng='1' m='1' 
+
+xXS_PB
++ S2 SLB VDD VDD 
++ sg13_lv_pmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXS_PI
++ S2 IN VDD VDD 
++ sg13_lv_pmos
++ w='0.54u' l='0.13u' ng='1' m='1' 
+
+xXS_IP
++ SLB SL VDD VDD 
++ sg13_lv_pmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
+xXS_IN
++ SLB SL VSS VSS 
++ sg13_lv_nmos
++ w='0.6u' l='0.13u' ng='1' m='1' 
+
+xXS_OP
++ ENC SLB VDD VDD 
++ sg13_lv_pmos
++ w='0.77u' l='0.13u' ng='1' m='1' 
+
+xXS_ON
++ ENC SLB VSS VSS 
 + sg13_lv_nmos
 + w='0.77u' l='0.13u' ng='1' m='1' 
 
@@ -68,27 +168,27 @@ xXFN_H
 xXE1_P
 + D EN VDD VDD 
 + sg13_lv_pmos
-+ w='0.15u' l='0.87u' ng='1' m='1' 
++ w='0.15u' l='1.22u' ng='1' m='1' 
 
 xXE1_N
 + D EN VSS VSS 
 + sg13_lv_nmos
-+ w='0.3u' l='0.13u' ng='1' m='1' 
++ w='0.86u' l='0.13u' ng='1' m='1' 
 
 xXE2_P
 + ENLB D VDD VDD 
 + sg13_lv_pmos
-+ w='7.48u' l='0.13u' ng='2' m='1' 
++ w='6.76u' l='0.13u' ng='2' m='1' 
 
 xXE2_N
 + ENLB D VSS VSS 
 + sg13_lv_nmos
-+ w='3.74u' l='0.13u' ng='1' m='1' 
++ w='0.84u' l='0.13u' ng='1' m='1' 
 
 xXE3_P
 + ENL ENLB VDD VDD 
 + sg13_lv_pmos
-+ w='7.44u' l='0.13u' ng='2' m='1' 
++ w='1.86u' l='0.13u' ng='1' m='1' 
 
 xXE3_N
 + ENL ENLB VSS VSS 
