@@ -18,11 +18,13 @@ EN reaches the cell by two paths.
    * - late disable (XE1 to XE3, nets D, ENLB, ENL)
      - D rises through the weak pull-up XE1_P, so ENLB falls and ENL rises about three load time constants later (2 ns at tt) and MN is released
      - D falls at once through XE1_N, ENL falls and MN is held on again through XFN
-   * - synchroniser (XM and XS, nets QM, QMB, ENC, ENCB)
-     - ENC falls at once, the input gate XG parks the chain low, MP is released and MN takes OUT
+   * - synchroniser (XM and XS, nets QM, QMB, SL, SLB, ENC)
+     - ENC falls within a period whatever IN does, the input gate XG parks the chain low, MP is released and MN takes OUT
      - the master sets while IN is high and ENLB is high, the slave passes it on at the next falling edge of IN, and the chain starts at the rising edge after that
 
-The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``ENC = not(QMB or (ENCB and IN))`` with ``ENCB = not ENC``. ENC therefore changes only while IN is low, when the input gate ignores it, and a decision of the master close to an edge of IN has half a period to settle before it can reach the chain. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier.
+The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and an inverter of the input gate's size drives ``ENC = not SLB``. SL therefore rises only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has half a period to settle before it can reach the chain. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
+
+A master that is set exactly at a falling edge of IN can still leave the slave undecided at the next rising edge. With EN's rise moved in steps of 0.025 ps across that point on the schematic at slow_hot, the re-enable ratio exceeded 1.10 in a window of about 0.1 ps of the 417 ps period, with 1.1003 at most (``burst`` deck with EN's rise 1078.2 to 1078.3 ps after its fall, step a 200th of a period). A random phase of EN falls in that window about once in 4000 re-enables.
 
 A wake costs between one and two periods more than before the synchroniser. The wake bench's t90 stays at two periods (0.833 ns) at every corner, because XE1_N is sized to bring ENLB up within a fraction of a period after EN rises. With IN stopped the chain never restarts, so a cell that is enabled without a carrier stays parked with MN on.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9) and from the second (cases C1 to C3). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
+This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3) and from the burst stimuli tried on the signed-off cell (B1 and B2). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,16 @@ This table holds every finding against the plan of the class-D unit cell and its
      - medium
      - The sizing holds the IN capacitance under a limit of the kit (5 fF on SG13G2; the chain gives 2.9 fF). The pa bench prints the power delivered by the IN source and the efficiency with it counted. The refinement, which must hold the same limit and score that efficiency, is not built yet (``sicdsize:tool:refine:in_power``).
      - Binding row drain_eff_in of the project's configuration.
+   * - B1
+     - A re-enable inside the late-disable window overstresses MP. EN falls, stays low for 0.2 to 10 ns and rises while GN is still releasing MN, so GN snaps low and GP falls while OUT floats near 0 and the GP edge couples OUT to -0.33 V. On the extracted cell at tt MP reached 1.140 of its steady peak (t_off 3 ns, a quarter period after the carrier's phase 0) and 1.135 after a 200 ps glitch; on the schematic 15 of 36 runs exceeded 1.10, up to 1.204 at tt and 1.142 at fast_cold. F2 below is the same case.
+     - high
+     - Fixed. An enable synchroniser (``doc/bursts.rst``) lets a rising EN reach the input gate only at a falling edge of IN and only once ENLB is high, so MN holds OUT until the first full MP half period, and a falling EN resets it at once. XE2_N and XE3_P, which carry only the late disable's slow edges, drive with a late taper of 16, which keeps their gate current while parked small and leaves leak_off where it was with the synchroniser's devices added (149.2 nA at fast_cold temp=27 on the schematic, 150.3 nA before). On the schematic, with the whole sweep at every corner, the worst ratio is 1.084 (slow_hot, a quarter period); on the extracted cell EXTRACTED_B1.
+     - Project rows reenable_overshoot (the whole sweep at tt) and reenable_overshoot_corners (its three worst cases at the other corners); ``tests/test_burst.py`` for the bench's cases.
+   * - B2
+     - The off-state split is reached only microseconds after a disable. MN's hold empties the load's series capacitor, and only the keeper's tens of nA and the power pair's leakage charge it back: MP held 0.654 of the supply 1 us after EN fell at tt, and OUT reached 0.40 of the supply 1.85 us (tt) and 3.19 us (slow_hot) after it. The split rows are judged at the operating point, so no bench saw it.
+     - medium
+     - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; on the extracted cell EXTRACTED_B2). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
+     - Project row split_recovery at every corner; ``tests/test_predictions.py`` holds the sizing's prediction to the recover bench at tt; ``tests/test_recover_post.py`` for the bench's measurement.
 
 Review of the change to XFP's gating
 ------------------------------------
@@ -95,8 +105,8 @@ Gating XFP with ENLB in place of EN changes the architecture, so the change had 
    * - F2
      - The wake overshoot exceeds the 1.10 of step_overshoot at EN phases and start states that the wake bench does not try: 1.135 at slow_hot with EN's rise moved by 7/16 period, and up to 1.177 at tt when the cell wakes 10 ns after a disable, while the keeper has not yet brought OUT back to half supply.
      - medium
-     - Not fixed; step_overshoot is a stretch row and the wake bench follows the specification. The array's timing of EN against the carrier is the place for a fix.
-     - Stretch row step_overshoot at its specified phase.
+     - Fixed with B1 by the enable synchroniser: the cell now starts at the same phase of IN whatever the phase of EN, and the wake 10 ns after a disable is a case of the burst sweep.
+     - Project rows reenable_overshoot and reenable_overshoot_corners; stretch row step_overshoot.
    * - F3
      - The late-disable delay was recorded as its 2 ns target, while EN to ENL measured 3.34 ns at tt and 5.0 ns at slow_hot.
      - low

@@ -19,9 +19,9 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 
 from canvas import GRID, Canvas, DrawError, snap  # noqa: E402
-from devices import (BAR_STRIPE, CONTACT_CURRENT, GATE_BAND, GATE_METAL1, LANE_START, METAL1_DENSITY,  # noqa: E402
-                     METAL_DENSITY, PAD, PAD_STRIPE, STRIP_METAL1, STRIPE, VIA_CURRENT, Keeper, Transistor,
-                     ceil_grid, microns)
+from devices import (BAR_STRIPE, CONTACT_CURRENT, GATE_BAND, GATE_METAL1, GATE_VIA, LANE_START,  # noqa: E402
+                     METAL1_DENSITY, METAL_DENSITY, PAD, PAD_STRIPE, STRIP_METAL1, STRIPE, TAP_GAP, TAP_SIDE,
+                     VIA_CURRENT, Keeper, Transistor, ceil_grid, microns)
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -32,6 +32,7 @@ LANE = 200
 WIDE_LANE = 1000
 WIDE_NETS = ("GP", "GN")
 LANE_SPACE = 500
+END_SPACE = 300
 MIN_LANE = 800
 ZONE_GAP = 400
 VERTICAL_SPACE = 500
@@ -40,10 +41,12 @@ ROUTE = 600
 
 # rows and rails
 RAIL_GAP = 300
-MIN_RAIL = 6000
+MIN_RAIL = 5750
 DEVICE_GAP = 400
+LOGIC_GAP = 220
+RECESS = 3500
 POWER_GAP = 800
-BAND_SPACE = 600
+BAND_SPACE = 300
 BAND_CLEAR = 700
 
 # output bars and trunk
@@ -51,14 +54,24 @@ MIN_BAR = 2000
 BAR_CLEAR = 1000
 TRUNK_MIN = 600
 
-# keeper column
-KEEPER_GAP = 3200
+# keeper columns
 KEEPER_WELL_GAP = 2200
+KEEPER_CLEAR = 500
+TAP_CLEAR = 650
+RAIL_CLEAR = 360
+SUPPLY_LINE = 400
 
-# One pmos row stands over one nmos row with the channel between them. The input gate, the chain and the
-# enable buffer stand in columns from the left, the final stages follow, and the power pair takes the right.
+# One pmos row stands over one nmos row with the channel between them. The enable synchroniser, the input gate,
+# the chain and the enable buffer stand in columns from the left, the final stages follow, and the power pair
+# takes the right, with the keeper chain beside MN.
 ZONES = ["P", "N"]
+SYNC = [("XM_IP", "XM_IN"), ("XM_PE", "XM_NE"), ("XM_PQ", "XM_NQ"), ("XM_PI", "XM_NI"), ("XM_PL", "XM_NL"),
+        ("XS_PI", "XS_NI"), ("XS_PB", "XS_NB"), ("XS_PQ", "XS_NQ"), ("XS_IP", "XS_IN"), ("XS_OP", "XS_ON")]
+# the master's inner nodes M1 and M2 meet on XM_NI, which takes M1 on its first strip so that each keeps a bar
+FLIPPED = ["XM_NI"]
 INPUT = [("XG_PB", "XG_NB"), ("XG_PA", "XG_NA")]
+# EN and IN keep their long runs in the N zone, which leaves the P zone's tracks to ENLB
+HOMES = {"EN": "N", "IN": "N"}
 ENABLE = [("XE1_P", "XE1_N"), ("XE2_P", "XE2_N"), ("XE3_P", "XE3_N")]
 FINAL_P = ["XFN_C", "XFN_P", "XFP_H", "XFP_P"]
 FINAL_N = ["XFP_C", "XFP_N", "XFN_H", "XFN_N"]
@@ -122,23 +135,39 @@ class Lane:
 
 
 class Zone:
-    """The lanes of one row, on Metal3 in the channel beside it."""
+    """The lanes of one row, on Metal3 in the channel beside it.
 
-    def __init__(self, row):
+    Where a run of the row's devices stands back from the row line (a recess given as its x span and depth),
+    short tracks in the room it leaves take the lanes whose terminals all lie in that run.
+    """
+
+    def __init__(self, row, recess=None):
         self.row = row
         self.terminals = {}
         self.lanes = []
         self.tracks = []
+        self.recess = recess
+        self.fast = set()
+        self.inner = []
+        if recess:
+            u = LANE_START - recess[2]
+            while u + LANE + LANE_SPACE <= LANE_START:
+                self.inner.append({"width": LANE, "segments": [], "u": u})
+                u += LANE + LANE_SPACE
 
     def add(self, net, x):
         self.terminals.setdefault(net, []).append(x)
 
     def assign(self):
-        """Left-edge packing of the lanes into tracks, wide lanes first so that they lie next to the row."""
-        for lane in sorted(self.lanes, key=lambda lane: (lane.net not in WIDE_NETS, lane.ends()[0], lane.net)):
+        """Left-edge packing of the lanes into tracks, wide lanes first and then the chain's, so that they lie
+        next to the row."""
+        for lane in sorted(self.lanes, key=lambda lane: (lane.net not in WIDE_NETS, lane.net not in self.fast,
+                                                          lane.ends()[0], lane.net)):
             low, high = lane.ends()
-            for track in self.tracks:
-                if all(high + LANE_SPACE <= start or low >= end + LANE_SPACE for start, end, _ in track["segments"]):
+            inside = (self.recess and lane.width == LANE
+                      and self.recess[0] <= lane.xs[0] and lane.xs[-1] <= self.recess[1])
+            for track in (self.inner if inside else []) + self.tracks:
+                if all(high + END_SPACE <= start or low >= end + END_SPACE for start, end, _ in track["segments"]):
                     break
             else:
                 track = {"width": 0, "segments": []}
@@ -153,10 +182,12 @@ class Zone:
     def settle(self):
         u = LANE_START
         for track in self.tracks:
-            centre = self.row.y + self.row.toward * (u + track["width"] // 2)
+            track["u"] = u
+            u += track["width"] + LANE_SPACE
+        for track in self.inner + self.tracks:
+            centre = self.row.y + self.row.toward * (track["u"] + track["width"] // 2)
             for _, _, lane in track["segments"]:
                 lane.y = centre
-            u += track["width"] + LANE_SPACE
 
     def find(self, net, x):
         for lane in self.lanes:
@@ -200,12 +231,17 @@ class Cell:
         self.top = self.layout.create_cell(CELL)
         self.canvas = Canvas(self.layout, self.top, LIBRARY)
 
+        # the small logic takes its gates up over its first strips. The chain keeps its gates clear of its
+        # outputs, and the final stages and the power pair keep the wiring that pout_ratio and drain_eff were
+        # measured with.
         self.pieces = {}
         for name, device in devices.items():
             if not name.startswith(("MBP", "MBN")):
                 supply = "VDD" if device.kind == "pmos" else "VSS"
-                current = self.supply_ma if name in ("MP", "MN") else None
-                self.pieces[name] = Transistor(self.canvas, device, supply, current)
+                power = name in ("MP", "MN")
+                current = self.supply_ma if power else None
+                compact = not power and name not in FINAL_P + FINAL_N and not name.startswith("XD")
+                self.pieces[name] = Transistor(self.canvas, device, supply, current, compact, name in FLIPPED)
         chain = [device for device in devices.values() if device.name.startswith(("MBP", "MBN"))]
         chain.sort(key=lambda device: (device.name[:3] != "MBP", int(device.name[3:])))
         self.keepers = [Keeper(self.canvas, device) for device in chain]
@@ -228,13 +264,19 @@ class Cell:
     def place_x(self):
         pieces = self.pieces
         self.rows = {"P": Row("P", -1), "N": Row("N", 1)}
-        columns = INPUT + [(f"XD{stage}_P", f"XD{stage}_N") for stage in self.stages] + ENABLE
+        # the synchroniser stands back from the row lines, so that its many short lanes have tracks of their own
+        columns = SYNC + INPUT + [(f"XD{stage}_P", f"XD{stage}_N") for stage in self.stages] + ENABLE
         x = 0
-        for pair in columns:
+        for index, pair in enumerate(columns):
             for name, key in zip(pair, ZONES):
                 pieces[name].place(x, 0, self.rows[key].toward)
                 self.rows[key].devices.append(pieces[name])
-            x += max(pieces[name].width for name in pair) + DEVICE_GAP
+                if index < len(SYNC):
+                    pieces[name].recess = RECESS
+            x += max(pieces[name].width for name in pair) + LOGIC_GAP
+            if index == len(SYNC) - 1:
+                self.recess = (0, x - LOGIC_GAP, RECESS)
+        x += DEVICE_GAP - LOGIC_GAP
 
         # the final stages stand right against the power pair, whose gate bars they feed. MN sits under the
         # middle of MP, so that the output trunk meets the output bar of MP near its centre.
@@ -253,9 +295,16 @@ class Cell:
             for device in finals[key]:
                 if power.device.g in device.nets:
                     device.to_bar = power.device.g
+        unplaced = sorted(name for name, device in pieces.items() if device.x0 is None)
+        if unplaced:
+            raise DrawError(f"the devices {', '.join(unplaced)} of the record have no place in the layout")
         for device in pieces.values():
             device.gate_nets = {self.mp.device.g, self.mn.device.g}
         self.band_nets()
+        for name, device in pieces.items():
+            net = device.net_of(0)
+            if device.compact and net not in device.band_nets | {device.supply}:
+                raise DrawError(f"{name}: its gate goes up over its strip on {net}, which has no bar in the gate band")
         self.power_x = min(mp_x, mn_x)
         self.power_end = max(mp_x + self.mp.width, mn_x + self.mn.width)
         centre = mn_x - self.mn.left + (self.mn.centres[0] + self.mn.centres[-1]) // 2
@@ -264,7 +313,9 @@ class Cell:
         self.rail_x = (-DEVICE_GAP, self.right + DEVICE_GAP)
 
     def route(self):
-        self.zones = {key: Zone(row) for key, row in self.rows.items()}
+        self.zones = {key: Zone(row, self.recess) for key, row in self.rows.items()}
+        for zone in self.zones.values():
+            zone.fast = {f"N{stage}" for stage in self.stages} | {"C"}
         for key, row in self.rows.items():
             for device in row.devices:
                 for net, x in device.terminals():
@@ -322,7 +373,7 @@ class Cell:
         self.vdd = (bottom, bottom + rail)
         for row in rows.values():
             for device in row.devices:
-                device.place(device.x0 + device.left, row.y, row.toward)
+                device.place(device.x0 + device.left, row.y - row.toward * device.recess, row.toward)
         for zone in zones.values():
             zone.settle()
         self.bars = {"MP": (rows["P"].y, rows["P"].y - self.bar_height["MP"]),
@@ -416,48 +467,61 @@ class Cell:
                     canvas.box("Metal2", low, near, high, far)
 
     def draw_keepers(self):
-        """The keeper chain as one column right of the cell: VDD at the top, OUT between the halves, VSS at the bottom."""
-        canvas, keepers = self.canvas, self.keepers
-        rail_right, half = self.rail_x[1], len(keepers) // 2
-        link_x = rail_right + KEEPER_GAP + max(keeper.link_x - keeper.shape.activ[0] - keeper.well_left
-                                               for keeper in keepers)
-        bottoms, y = [], 0
-        for index, keeper in enumerate(keepers):
-            if index:
-                y -= keeper.well_top + KEEPER_WELL_GAP - keepers[index - 1].well_bottom
-            bottoms.append(y)
-        junction = snap((bottoms[half - 1] - 360 + bottoms[half] + keepers[half].shape.height + 1000) / 2)
-        pads = [keeper.draw(canvas, link_x - keeper.link_x + keeper.shape.activ[0], bottom + self.out_y - junction)
-                for keeper, bottom in zip(keepers, bottoms)]
-        # links follow the nets of the record, so a keeper device that is not on its neighbour's net stays apart
+        """The keeper chain in two columns right of MN: the upper half on the left, from VDD down to OUT, and the
+        lower half on the right, from OUT down to VSS."""
+        canvas, keepers, mn = self.canvas, self.keepers, self.mn
+        half = len(keepers) // 2
+        shape = keepers[0].shape
+        width = shape.activ[2] - shape.activ[0]
+        spill = -keepers[0].well_left
+        step = keepers[0].well_top + KEEPER_WELL_GAP - keepers[0].well_bottom
+        right_x = self.rail_x[1] - width - spill
+        left_x = right_x - width - 2 * spill - KEEPER_WELL_GAP
+        if left_x - spill < mn.x0 + mn.right + KEEPER_CLEAR:
+            raise DrawError("no room for the keeper columns between MN and the right end of the cell")
+
+        # the lower half's last drain lands on the VSS rail, clear of its tap, and every other pad stays off it
+        source, drain = shape.height + TAP_GAP + TAP_SIDE // 2, -sum(GATE_VIA) // 2
+        right_y = max(snap(sum(self.vss) / 2) + 500 + TAP_CLEAR, self.vss[1] + RAIL_CLEAR - source)
+        left_y = max(right_y, self.vss[1] + RAIL_CLEAR - drain)
+        top = left_y + (half - 1) * step + keepers[0].well_top
+        if top > self.well[1] - KEEPER_WELL_GAP:
+            raise DrawError("the keeper columns reach the n-well of the P row")
+        pads = []
+        for column, (x, y) in enumerate(((left_x, left_y), (right_x, right_y))):
+            for index, keeper in enumerate(keepers[column * half:(column + 1) * half]):
+                pads.append(keeper.draw(canvas, x, y + (half - 1 - index) * step))
+
+        # links down each column, where the record chains the neighbours
         for (keeper, (_, drain)), (after, (source, _)) in zip(zip(keepers, pads), zip(keepers[1:], pads[1:])):
-            if keeper.device.d == after.device.s:
+            if keeper.device.d == after.device.s and drain[0] == source[0]:
                 canvas.box("Metal2", drain[0] - PAD_STRIPE, source[1] - PAD, drain[0] + PAD_STRIPE, drain[1] + PAD)
+
+        # output: a Metal2 line in the gap between the columns, fed on Metal3 from the output bar of MN
+        gap_x = left_x + width + spill + KEEPER_WELL_GAP // 2
+        out_y = snap(sum(self.bars["MN"]) / 2)
+        ends = [pad for keeper, (source, drain) in zip(keepers, pads)
+                for net, pad in ((keeper.device.s, source), (keeper.device.d, drain)) if net == "OUT"]
+        for x, y in ends:
+            canvas.box("Metal2", min(x, gap_x) - PAD_STRIPE, y - PAD_STRIPE, max(x, gap_x) + PAD_STRIPE, y + PAD_STRIPE)
+        low, high = min([out_y] + [y for _, y in ends]), max([out_y] + [y for _, y in ends])
+        canvas.box("Metal2", gap_x - PAD_STRIPE, low - PAD_STRIPE, gap_x + PAD_STRIPE, high + PAD_STRIPE)
+        canvas.box("Metal3", mn.drain_span()[1] - 1000, out_y - 150, gap_x + PAD, out_y + 150)
+        canvas.via(2, gap_x, out_y)
+
+        # supplies: the first source goes up to the VDD rail on Metal4, the last drain sits on the VSS rail
         for keeper, (source, drain) in zip(keepers, pads):
-            for net, pad in ((keeper.device.s, source), (keeper.device.d, drain)):
-                if net == "OUT":
-                    canvas.box("Metal2", pad[0] - PAD_STRIPE, min(pad[1], self.out_y) - PAD, pad[0] + PAD_STRIPE, max(pad[1], self.out_y) + PAD)
-
-        # output: Metal3 from the output bar of MP to the link between the halves
-        canvas.box("Metal3", self.mp.drain_span()[1] - 1000, self.out_y - 150, link_x + PAD, self.out_y + 150)
-        canvas.via(2, link_x, self.out_y)
-
-        # supplies: Metal3 out of the rail, Metal4 up or down, Metal3 into the column
-        left, right = rail_right + 1000 - ROUTE // 2, rail_right + 1000 + ROUTE // 2
-        for (bottom, top), (x, y), offset in ((self.vdd, pads[0][0], 400), (self.vss, pads[-1][1], -400)):
-            end = y + offset
-            canvas.box("Metal2", x - PAD_STRIPE, min(y, end) - PAD, x + PAD_STRIPE, max(y, end) + PAD)
-            canvas.box("Metal3", rail_right - 1000, bottom, right, top)
-            line = (end - 300, end + 300)
-            if line[0] < top + 600 and line[1] > bottom - 600:
-                # a line that ends close to the rail joins it on Metal3 itself
-                line = (min(line[0], top), max(line[1], bottom))
-            canvas.box("Metal3", left, line[0], x + PAD, line[1])
-            canvas.via(2, x, end)
-            canvas.box("Metal4", left, min(bottom, line[0]), right, max(top, line[1]))
-            canvas.via_fill(3, left, bottom, right, top)
-            if line[1] < bottom - 300 or line[0] > top + 300:
-                canvas.via_fill(3, left, line[0], right, line[1])
+            for net, (x, y) in ((keeper.device.s, source), (keeper.device.d, drain)):
+                if net == "VDD":
+                    half_line = SUPPLY_LINE // 2
+                    canvas.box("Metal2", x - PAD_STRIPE, y - 250, x + PAD_STRIPE, y + 400)
+                    canvas.via(2, x, y)
+                    canvas.box("Metal3", x - half_line, y - 250, x + half_line, y + 250)
+                    canvas.via(3, x, y)
+                    canvas.box("Metal4", x - half_line, y - 250, x + half_line, self.vdd[1])
+                    canvas.via_fill(3, x - half_line, self.vdd[0], x + half_line, self.vdd[1])
+                elif net == "VSS" and y - PAD >= self.vss[1]:
+                    raise DrawError(f"{keeper.device.name}: its VSS pad misses the rail")
 
     def draw_labels(self):
         canvas, mp, mn = self.canvas, self.mp, self.mn
@@ -549,7 +613,7 @@ def plan_lanes(zones, forbidden):
             key = next(key for key in ZONES if found[key])
             zones[key].lanes.append(Lane(net, found[key]))
             continue
-        home, other = sorted(ZONES, key=lambda key: -(max(found[key]) - min(found[key])))
+        home, other = sorted(ZONES, key=lambda key: (key != HOMES.get(net), -(max(found[key]) - min(found[key]))))
         run = Lane(net, found[home])
         zones[home].lanes.append(run)
         for group in clusters(found[other]):
