@@ -1,62 +1,13 @@
 #!/usr/bin/env python3
-import math
-import os
 import sys
 from pathlib import Path
+
+from waveform import WaveformError, crossing, positive, read_waveform, setting
 
 WAVEFORM = "recover.txt"
 COLUMNS = ("time", "v(en)", "v(out)")
 BAND = (0.4, 0.6)
 SHARE_AT = 1e-6
-
-
-class WaveformError(Exception):
-    pass
-
-
-def positive(name):
-    text = os.environ.get(name)
-    if not text:
-        raise WaveformError(f"${name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value) or value <= 0:
-        raise WaveformError(f"${name} must be a positive number, not {text!r}")
-    return value
-
-
-def read_waveform(path):
-    if not path.is_file():
-        raise WaveformError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path} is empty")
-
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise WaveformError(f"{path} has no column {', '.join(missing)} in its header line {' '.join(lines[0])!r}")
-    places = [header.index(name) for name in COLUMNS]
-
-    columns = [[] for _ in COLUMNS]
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise WaveformError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            row = [float(fields[place]) for place in places]
-        except ValueError:
-            raise WaveformError(f"{path} line {number} holds something other than numbers") from None
-        if not all(map(math.isfinite, row)):
-            raise WaveformError(f"{path} line {number} holds a value that is not finite")
-        if columns[0] and row[0] < columns[0][-1]:
-            raise WaveformError(f"{path} line {number} goes back in time")
-        for column, value in zip(columns, row):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise WaveformError(f"{path} holds fewer than two samples")
-    return columns
 
 
 def at(times, values, when):
@@ -70,8 +21,7 @@ def at(times, values, when):
 
 def figures(times, en, out, vdd):
     # EN's fall at half supply
-    fall = next((times[index - 1] + (times[index] - times[index - 1]) * (en[index - 1] - vdd / 2) / (en[index - 1] - en[index])
-                 for index in range(1, len(times)) if en[index - 1] > vdd / 2 >= en[index]), None)
+    fall = crossing(times, en, vdd / 2, False, -float("inf"))
     if fall is None:
         raise WaveformError("EN never falls through half supply")
 
@@ -96,10 +46,7 @@ def figures(times, en, out, vdd):
 def main():
     try:
         vdd = positive("SIGNOFF_VDD")
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise WaveformError("$SIGNOFF_DIR is not set")
-        times, en, out = read_waveform(Path(folder) / WAVEFORM)
+        times, en, out = read_waveform(Path(setting("SIGNOFF_DIR")) / WAVEFORM, COLUMNS)
         found = figures(times, en, out, vdd)
     except WaveformError as error:
         sys.exit(f"recover_post: {error}")

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 from pathlib import Path
+
+from waveform import WaveformError, crossing, positive, read_waveform, setting
 
 WAVEFORM = "wake.txt"
 COLUMNS = ("time", "v(en)", "v(out)")
@@ -11,70 +12,6 @@ STEP_PERIODS = 4
 DISABLE_WINDOW = 10e-9
 WAKE_FRACTION = 0.9
 MINIMUM_SWING = 0.8
-
-
-class WaveformError(Exception):
-    pass
-
-
-def setting(name):
-    text = os.environ.get(name)
-    if not text:
-        raise WaveformError(f"${name} is not set")
-    return text
-
-
-def positive(name):
-    text = setting(name)
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value) or value <= 0:
-        raise WaveformError(f"${name} must be a positive number, not {text!r}")
-    return value
-
-
-def read_waveform(path):
-    if not path.is_file():
-        raise WaveformError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path} is empty")
-
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise WaveformError(f"{path} has no column {', '.join(missing)} in its header line {' '.join(lines[0])!r}")
-    places = [header.index(name) for name in COLUMNS]
-
-    columns = [[] for _ in COLUMNS]
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise WaveformError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            row = [float(fields[place]) for place in places]
-        except ValueError:
-            raise WaveformError(f"{path} line {number} holds something other than numbers") from None
-        if not all(map(math.isfinite, row)):
-            raise WaveformError(f"{path} line {number} holds a value that is not finite")
-        if columns[0] and row[0] < columns[0][-1]:
-            raise WaveformError(f"{path} line {number} goes back in time")
-        for column, value in zip(columns, row):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise WaveformError(f"{path} holds fewer than two samples")
-    return columns
-
-
-def crossing(times, values, level, rising, after):
-    for index in range(1, len(times)):
-        if times[index] <= after:
-            continue
-        before, now = values[index - 1] - level, values[index] - level
-        if (before < 0 <= now) if rising else (before > 0 >= now):
-            return times[index - 1] + (times[index] - times[index - 1]) * before / (before - now)
-    return None
 
 
 def window(times, values, start, end):
@@ -137,7 +74,7 @@ def main():
     try:
         vdd = positive("SIGNOFF_VDD")
         fc = positive("SIGNOFF_FC")
-        times, en, out = read_waveform(Path(setting("SIGNOFF_DIR")) / WAVEFORM)
+        times, en, out = read_waveform(Path(setting("SIGNOFF_DIR")) / WAVEFORM, COLUMNS)
         found = figures(times, en, out, vdd, fc)
     except WaveformError as error:
         sys.exit(f"wake_post: {error}")

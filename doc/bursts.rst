@@ -22,11 +22,11 @@ EN reaches the cell by two paths.
      - ENC falls within a period whatever IN does, the input gate XG parks the chain low, MP is released and MN takes OUT
      - the master sets while IN is high and ENLB is high, the slave passes it on at the next falling edge of IN, and the chain starts at the rising edge after that
 
-The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and an inverter of the input gate's size drives ``ENC = not SLB``. SL therefore rises only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has half a period to settle before it can reach the chain. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
+The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and an inverter of the input gate's size drives ``ENC = not SLB``. SL therefore starts to rise only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has what the slave leaves of the low half period to settle before it can reach the chain. At the slow models the slave and the buffer take 125 to 135 ps of the 208 ps, so ENC can still rise after IN when the master decides late: in a band of EN's rise time of about 3 ps in every period at slow_hot the first MP half period is cut short, to 169.5 ps, with a ratio of 1.087 (design review, T4). Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
 
 A master that is set exactly at a falling edge of IN can still leave the slave undecided at the next rising edge. With EN's rise moved in steps of 0.025 ps across that point on the schematic at slow_hot, the re-enable ratio exceeded 1.10 in a window of about 0.1 ps of the 417 ps period, with 1.1003 at most (``burst`` deck with EN's rise 1078.2 to 1078.3 ps after its fall, step a 200th of a period). A random phase of EN falls in that window about once in 4000 re-enables.
 
-A wake costs between one and two periods more than before the synchroniser. The wake bench's t90 stays at two periods (0.833 ns) at every corner, because XE1_N is sized to bring ENLB up within a fraction of a period after EN rises. With IN stopped the chain never restarts, so a cell that is enabled without a carrier stays parked with MN on.
+A wake costs between one and two periods more than before the synchroniser, depending on EN's phase against IN. At the wake bench's phase the master must decide within the half period in which IN is high after EN rises, and the slave and the buffer within the following low half period, for the cell to reach 90% of its swing in two periods (0.833 ns). The schematic does so at every corner. WAKE_RESULT With IN stopped the chain never restarts, so a cell that is enabled without a carrier stays parked with MN on.
 
 Benches
 -------

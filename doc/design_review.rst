@@ -117,3 +117,90 @@ Gating XFP with ENLB in place of EN changes the architecture, so the change had 
      - low
      - MP stays at 0.13 um because the longer channel would cost about 1.8 times its gate capacitance and the drain_eff row has no room for it. The chain's last stage switches at the carrier and stays short. Every device on a static gate that holds the full supply alone is drawn at the shortest length that keeps it under 10 nA at the leak_off points, and only XFN_C needs 0.18 um. The total, 148 nA on the extracted cell, meets the 200 nA row.
      - Sign-off row leak_off; stretch row leak_hot, unmet at 85 °C.
+
+Review of the enable synchroniser
+---------------------------------
+
+The synchroniser of B1 changes the architecture, so it had a separate review, which looked for failures with schematic runs on SG13G2 at every corner, with the burst, wake and disable stimuli, EN glitches and the off state; it ran no extracted netlist and no SKY130. It reviewed the first version of the synchroniser, in which the slave drove ENC directly, the synchroniser's devices were all at latch size and the late disable's slow edges were at hold size. S1 to S3 led to the present sizing and to the buffer on ENC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - A master that is set close to a falling edge of IN leaves a slow slave undecided at the next rising edge, so ENC rises while IN is high and the chain starts with a runt. At slow_hot the re-enable ratio exceeded 1.10, up to 1.164, in a window of about 12 ps of EN's rise time in every period.
+     - high
+     - The set paths of both latches are twice the latch size, the slave's IN gate takes what the IN limit leaves, and ENC is buffered. On the schematic the window in which the ratio exceeds 1.10 at slow_hot is now about 0.1 ps of the 417 ps period, with 1.1003 at most (``doc/bursts.rst``). The residual is not removed; a random phase of EN meets it about once in 4000 re-enables at slow_hot.
+     - A bisection of EN's rise time on the schematic at slow_hot, run once; no row, because the sweep's fixed cases do not fall in the window.
+   * - S2
+     - The slave took 301 ps at slow_hot to pass the master's decision on, more than half a period, so a wake could start a period late or on a runt.
+     - medium
+     - Fixed with S1 by the stronger set path and the buffer.
+     - Binding row wake_t90; project rows reenable_overshoot and reenable_overshoot_corners.
+   * - S3
+     - With XE2_N and XE3_P at hold size, ENL rose 5 ns after EN fell at tt and 7.4 ns at slow_hot, so MN stayed on well beyond the late-disable target while the cell was meant to be parked.
+     - medium
+     - XE2_N and XE3_P drive with the late taper of 16. On the schematic ENL now rises 2.50 ns after EN falls at tt and 3.69 ns at slow_hot (3.34 and 5.0 ns before the synchroniser, F3).
+     - Wake bench and disable_overshoot; recover bench.
+   * - S4
+     - A parked cell with IN running draws 191.7 nA at fast_cold temp=27 against 165 nA with IN static.
+     - medium
+     - Not fixed, and its cause was not analysed. The specification's off state holds IN static, as the off bench does.
+     - No row. The off bench holds IN static, as the specification's off state does.
+   * - S5
+     - t90 is three periods in place of two at some phases of EN, because the synchroniser waits for the next edge of IN.
+     - low
+     - Accepted. The latency of one to two periods is the cost of starting every burst with a full MP half period; the wake bench's phase is the specification's.
+     - Binding row wake_t90 at the specified phase.
+   * - S6
+     - The IN capacitance is close to the kit's limit, 4.985 of 5 fF, so the chain has no room to grow.
+     - low
+     - Accepted. The sizing gives the slave's IN gate what the chain leaves and fails if the chain does not fit.
+     - ``tests/test_sizing.py``; project row drain_eff_in.
+   * - S7
+     - A disable just after a rising edge of IN leaves a runt on GP, and MP reaches 1.097 of its steady peak at slow_hot.
+     - medium
+     - Not fixed. The old cell gave 1.095 in the same case on the schematic, so it is not caused by the synchroniser. The phase sweep of the disable row runs at tt only.
+     - Project row disable_phase at tt; locked stretch row disable_overshoot at every corner at its phase.
+
+The synchroniser as built, with the buffer on ENC, the stronger set and reset paths and the late taper, had a second review by a fresh reviewer on the schematic of the sizing record. It ran the burst, wake and recover benches at the five corners and at points outside them (the slow_hot models and supply at 27 °C and -40 °C, tt, sf and fs at -40 °C), EN glitches from 20 ps to 5 ns at many phases, random EN codes with symbols of 1.25 to 2.5 ns, IN stopped high and low, and power-up with EN high. It ran no extracted netlist, no mismatch, no pair or pa bench and no SKY130. Every row held at the five corners. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - T1
+     - A wake from the settled off state overshoots at the slow models below 85 °C. MN turns on as soon as EN rises, and the first MP half period follows one to two periods later, so the tank rings freely for a time that depends on EN's phase against IN. At the slow models, 1.35 V and -40 °C, 11 of 16 phases of EN exceed 1.10, up to 1.147 (1.088 before the synchroniser); at 27 °C 1.122; at slow_hot 1.099.
+     - medium
+     - Not fixed. The point is outside the specification's corners, where every row holds. The fix that the review suggests is to turn MN on at a fixed phase of IN as well, by releasing ENL's fall from the synchroniser, and to add the cold slow points and a phase sweep to the wake rows.
+     - No row: the specification's corners do not pair the slow models with a low temperature. The locked stretch row step_overshoot runs at the specified phase.
+   * - T2
+     - A re-enable after a short disable exceeds 1.10 at the slow models below 85 °C: 1.106 at 27 °C and 1.129 at -40 °C with the burst bench (1.266 at -40 °C before the synchroniser).
+     - medium
+     - Not fixed, for the reason of T1. The synchroniser lowers the ratio there but not under the limit.
+     - No row at these points; reenable_overshoot and reenable_overshoot_corners at the specification's corners.
+   * - T3
+     - The split's recovery is slow when cold: 19.6 us at the slow models and 27 °C, 10.7 us at tt and -40 °C, and at -40 °C with the slow or fs models MP still holds 0.72 or 0.60 of the supply when the 30 us run ends. The DC split at -40 °C is 0.48 to 0.52.
+     - medium
+     - Not fixed. The keeper and the pair's leakage that recharge the load's series capacitor fall steeply with temperature; the specification's corners are at 27 °C or above, except fast_cold, where the fast models keep the currents up. A timed precharge of OUT after MN's release is the fix the review suggests, and B2 gives its cost.
+     - No row at these points; split_recovery at the specification's corners.
+   * - T4
+     - ENC can rise while IN is high. The slave needs 125 to 135 ps of the 208 ps low half period at the slow models, which leaves the master about 75 ps, so a band of EN's rise time of about 3 ps in every period at slow_hot (0.25 ps at fs, 0.1 ps at tt) gives a short first MP pulse: 169.5 ps in place of 210.7 ps at slow_hot, with a ratio of 1.087 and a peak supply current of 1.044 of its steady value.
+     - low
+     - Not fixed; the ratio stays under 1.10 in every case tried. A faster slave or a start one period later would remove it.
+     - No row; reenable_overshoot at the specification's corners.
+   * - T5
+     - ``doc/bursts.rst`` said that ENC changes only while IN is low and that t90 stays at two periods at every corner.
+     - low
+     - Corrected with T4 and with the extracted wake figures.
+     - This page and ``doc/bursts.rst``.

@@ -65,3 +65,19 @@ def bench_deck(bench, cell, point, **params):
     lines = [title, *kit.model_lines(point.process), f".temp {point.temp}", f".param vdd={point.vdd}"]
     lines += [f".param {key}={value}" for key, value in point.params] + [f".include {cell}"]
     return "\n".join(lines) + "\n" + body
+
+
+def run_post(tmp_path, script, waveform, case, **settings):
+    """A bench's post script on one case file in a fresh run folder, as signoff runs it; case None leaves it out."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    if case is not None:
+        shutil.copy(case, folder / waveform)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **{f"SIGNOFF_{name.upper()}": str(value) for name, value in settings.items()})
+    done = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return done, figures

@@ -1,11 +1,9 @@
-import os
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import conftest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "recover_post.py"
@@ -17,18 +15,7 @@ VDD = 1.5
 
 
 def run_post(tmp_path, case):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    if case != "missing":
-        shutil.copy(CASES / f"{case}.txt", folder / "recover.txt")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return done, figures
+    return conftest.run_post(tmp_path, SCRIPT, "recover.txt", None if case == "missing" else CASES / f"{case}.txt", vdd=VDD)
 
 
 def recovery_limit():

@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from sicdsize import kits, record, topology
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,3 +24,20 @@ def test_record_keeps_the_parking_rules():
     assert len(stages) % 2 == 1
     assert devices["XFP_H"].w <= 0.3 and devices["XFN_H"].w <= 0.3
     assert devices["XFN_C"].g == "ENL" and devices["XFP_C"].g == "ENLB"
+
+
+def test_record_holds_the_in_limit():
+    targets = record.load(kits.kit("sg13g2").record)["targets"]
+    assert 0 < targets["in_ff"] <= targets["cin_max_ff"]
+
+
+def test_chain_fits_the_budget_or_fails():
+    from sicdsize import sizing
+
+    kit = kits.kit("sg13g2")
+    stages, inputs = sizing._chain(kit, 200.0, kit.cin_max_ff)
+    assert sizing._chain(kit, 200.0, inputs[0]) == (stages, inputs)
+    smaller, _ = sizing._chain(kit, 200.0, inputs[0] * 0.999)
+    assert smaller > stages
+    with pytest.raises(sizing.SizingError, match="IN limit"):
+        sizing._chain(kit, 200.0, 0.01)

@@ -1,11 +1,9 @@
-import os
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import conftest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "wake_post.py"
@@ -18,18 +16,7 @@ FC = 1e9
 
 
 def run_post(tmp_path, case):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    if case != "missing":
-        shutil.copy(CASES / f"{case}.txt", folder / "wake.txt")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_FC=str(FC))
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return done, figures
+    return conftest.run_post(tmp_path, SCRIPT, "wake.txt", None if case == "missing" else CASES / f"{case}.txt", vdd=VDD, fc=FC)
 
 
 def t90_limit():
