@@ -22,6 +22,7 @@ from canvas import GRID, Canvas, DrawError, snap  # noqa: E402
 from devices import (BAR_STRIPE, CONTACT_CURRENT, GATE_BAND, GATE_METAL1, GATE_VIA, LANE_START,  # noqa: E402
                      METAL1_DENSITY, METAL_DENSITY, PAD, PAD_STRIPE, STRIP_METAL1, STRIPE, TAP_GAP, TAP_SIDE,
                      VIA_CURRENT, Keeper, Transistor, ceil_grid, microns)
+from synchroniser import Synchroniser  # noqa: E402
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -44,7 +45,6 @@ RAIL_GAP = 300
 MIN_RAIL = 5750
 DEVICE_GAP = 400
 LOGIC_GAP = 220
-RECESS = 3500
 POWER_GAP = 800
 BAND_SPACE = 300
 BAND_CLEAR = 700
@@ -61,14 +61,10 @@ TAP_CLEAR = 650
 RAIL_CLEAR = 360
 SUPPLY_LINE = 400
 
-# One pmos row stands over one nmos row with the channel between them. The enable synchroniser, the input gate,
-# the chain and the enable buffer stand in columns from the left, the final stages follow, and the power pair
-# takes the right, with the keeper chain beside MN.
+# One pmos row stands over one nmos row with the channel between them. The input gate, the chain and the enable
+# buffer stand in columns from the left, the final stages follow, and the power pair takes the right, with the
+# keeper chain beside MN. The enable synchroniser is a block of its own left of the input gate, above the channel.
 ZONES = ["P", "N"]
-SYNC = [("XM_IP", "XM_IN"), ("XM_PE", "XM_NE"), ("XM_PQ", "XM_NQ"), ("XM_PI", "XM_NI"), ("XM_PL", "XM_NL"),
-        ("XS_PI", "XS_NI"), ("XS_PB", "XS_NB"), ("XS_PQ", "XS_NQ"), ("XS_IP", "XS_IN"), ("XS_OP", "XS_ON")]
-# the master's inner nodes M1 and M2 meet on XM_NI, which takes M1 on its first strip so that each keeps a bar
-FLIPPED = ["XM_NI"]
 INPUT = [("XG_PB", "XG_NB"), ("XG_PA", "XG_NA")]
 # EN and IN keep their long runs in the N zone, which leaves the P zone's tracks to ENLB
 HOMES = {"EN": "N", "IN": "N"}
@@ -135,25 +131,14 @@ class Lane:
 
 
 class Zone:
-    """The lanes of one row, on Metal3 in the channel beside it.
+    """The lanes of one row, on Metal3 in the channel beside it."""
 
-    Where a run of the row's devices stands back from the row line (a recess given as its x span and depth),
-    short tracks in the room it leaves take the lanes whose terminals all lie in that run.
-    """
-
-    def __init__(self, row, recess=None):
+    def __init__(self, row):
         self.row = row
         self.terminals = {}
         self.lanes = []
         self.tracks = []
-        self.recess = recess
         self.fast = set()
-        self.inner = []
-        if recess:
-            u = LANE_START - recess[2]
-            while u + LANE + LANE_SPACE <= LANE_START:
-                self.inner.append({"width": LANE, "segments": [], "u": u})
-                u += LANE + LANE_SPACE
 
     def add(self, net, x):
         self.terminals.setdefault(net, []).append(x)
@@ -164,9 +149,7 @@ class Zone:
         for lane in sorted(self.lanes, key=lambda lane: (lane.net not in WIDE_NETS, lane.net not in self.fast,
                                                           lane.ends()[0], lane.net)):
             low, high = lane.ends()
-            inside = (self.recess and lane.width == LANE
-                      and self.recess[0] <= lane.xs[0] and lane.xs[-1] <= self.recess[1])
-            for track in (self.inner if inside else []) + self.tracks:
+            for track in self.tracks:
                 if all(high + END_SPACE <= start or low >= end + END_SPACE for start, end, _ in track["segments"]):
                     break
             else:
@@ -184,7 +167,7 @@ class Zone:
         for track in self.tracks:
             track["u"] = u
             u += track["width"] + LANE_SPACE
-        for track in self.inner + self.tracks:
+        for track in self.tracks:
             centre = self.row.y + self.row.toward * (track["u"] + track["width"] // 2)
             for _, _, lane in track["segments"]:
                 lane.y = centre
@@ -241,12 +224,13 @@ class Cell:
                 power = name in ("MP", "MN")
                 current = self.supply_ma if power else None
                 compact = not power and name not in FINAL_P + FINAL_N and not name.startswith("XD")
-                self.pieces[name] = Transistor(self.canvas, device, supply, current, compact, name in FLIPPED)
+                self.pieces[name] = Transistor(self.canvas, device, supply, current, compact)
         chain = [device for device in devices.values() if device.name.startswith(("MBP", "MBN"))]
         chain.sort(key=lambda device: (device.name[:3] != "MBP", int(device.name[3:])))
         self.keepers = [Keeper(self.canvas, device) for device in chain]
         self.stages = sorted({int(name[2:-2]) for name in devices if name.startswith("XD")})
         self.mp, self.mn = self.pieces["MP"], self.pieces["MN"]
+        self.block = Synchroniser(self.pieces)
 
     def draw(self):
         self.place_x()
@@ -255,6 +239,7 @@ class Cell:
         self.draw_wells()
         self.draw_rails()
         self.draw_devices()
+        self.draw_block()
         self.draw_lanes()
         self.draw_output()
         self.draw_gate_bars()
@@ -264,18 +249,13 @@ class Cell:
     def place_x(self):
         pieces = self.pieces
         self.rows = {"P": Row("P", -1), "N": Row("N", 1)}
-        # the synchroniser stands back from the row lines, so that its many short lanes have tracks of their own
-        columns = SYNC + INPUT + [(f"XD{stage}_P", f"XD{stage}_N") for stage in self.stages] + ENABLE
-        x = 0
-        for index, pair in enumerate(columns):
+        columns = INPUT + [(f"XD{stage}_P", f"XD{stage}_N") for stage in self.stages] + ENABLE
+        x = self.block.place_x(0, LOGIC_GAP) + LOGIC_GAP
+        for pair in columns:
             for name, key in zip(pair, ZONES):
                 pieces[name].place(x, 0, self.rows[key].toward)
                 self.rows[key].devices.append(pieces[name])
-                if index < len(SYNC):
-                    pieces[name].recess = RECESS
             x += max(pieces[name].width for name in pair) + LOGIC_GAP
-            if index == len(SYNC) - 1:
-                self.recess = (0, x - LOGIC_GAP, RECESS)
         x += DEVICE_GAP - LOGIC_GAP
 
         # the final stages stand right against the power pair, whose gate bars they feed. MN sits under the
@@ -301,10 +281,11 @@ class Cell:
         for device in pieces.values():
             device.gate_nets = {self.mp.device.g, self.mn.device.g}
         self.band_nets()
-        for name, device in pieces.items():
+        for device in self.rows["P"].devices + self.rows["N"].devices:
             net = device.net_of(0)
             if device.compact and net not in device.band_nets | {device.supply}:
-                raise DrawError(f"{name}: its gate goes up over its strip on {net}, which has no bar in the gate band")
+                raise DrawError(f"{device.device.name}: its gate goes up over its strip on {net}, "
+                                "which has no bar in the gate band")
         self.power_x = min(mp_x, mn_x)
         self.power_end = max(mp_x + self.mp.width, mn_x + self.mn.width)
         centre = mn_x - self.mn.left + (self.mn.centres[0] + self.mn.centres[-1]) // 2
@@ -313,16 +294,19 @@ class Cell:
         self.rail_x = (-DEVICE_GAP, self.right + DEVICE_GAP)
 
     def route(self):
-        self.zones = {key: Zone(row, self.recess) for key, row in self.rows.items()}
+        self.zones = {key: Zone(row) for key, row in self.rows.items()}
         for zone in self.zones.values():
             zone.fast = {f"N{stage}" for stage in self.stages} | {"C"}
         for key, row in self.rows.items():
             for device in row.devices:
                 for net, x in device.terminals():
                     self.zones[key].add(net, x)
-        # Metal4 stays clear of the output bars and trunk and of the keeper's supply lines
+        # the synchroniser's outputs and inputs come down to their lanes in the zone that holds the net's long run
+        for net, x in self.block.terminals():
+            self.zones[HOMES.get(net, "P")].add(net, x)
+        # Metal4 stays clear of the output bars and trunk, of the keeper's supply lines and of other nets' drops
         forbidden = [(self.power_x - ROUTE, self.power_end + ROUTE), (-10 ** 9, self.rail_x[0]), (self.right, 10 ** 9)]
-        self.verticals = plan_lanes(self.zones, forbidden)
+        self.verticals = plan_lanes(self.zones, forbidden, self.block.terminals())
         for zone in self.zones.values():
             zone.assign()
 
@@ -373,7 +357,7 @@ class Cell:
         self.vdd = (bottom, bottom + rail)
         for row in rows.values():
             for device in row.devices:
-                device.place(device.x0 + device.left, row.y - row.toward * device.recess, row.toward)
+                device.place(device.x0 + device.left, row.y, row.toward)
         for zone in zones.values():
             zone.settle()
         self.bars = {"MP": (rows["P"].y, rows["P"].y - self.bar_height["MP"]),
@@ -422,6 +406,13 @@ class Cell:
             for device in row.devices:
                 out = self.bars[device.device.name][1] if device.power else None
                 device.draw(self.canvas, lanes, *near, band, out)
+
+    def draw_block(self):
+        self.block.place_y(self.well[1], {"P": self.vdd, "N": self.vss}, self.rows["P"].y - LANE_START)
+
+        def lanes(net, x):
+            return self.zones[HOMES.get(net, "P")].lookup(net, x)[0]
+        self.block.draw(self.canvas, lanes)
 
     def draw_lanes(self):
         canvas = self.canvas
@@ -598,7 +589,7 @@ def clusters(xs):
     return found
 
 
-def plan_lanes(zones, forbidden):
+def plan_lanes(zones, forbidden, drops=()):
     """Lanes in both zones and the Metal4 lines between them.
 
     A net with terminals in both rows keeps its long run in the zone where its terminals spread widest, and
@@ -623,9 +614,11 @@ def plan_lanes(zones, forbidden):
 
     lines = []
 
-    def free(x, width):
+    def free(x, width, net):
         reach = width // 2 + VERTICAL_SPACE
         if any(x + reach > start and x - reach < end for start, end in forbidden):
+            return False
+        if any(abs(x - other) < (width + LANE) // 2 + VERTICAL_SPACE for name, other in drops if name != net):
             return False
         return all(abs(x - other) >= (width + taken) // 2 + VERTICAL_SPACE for _, other, taken, _, _ in lines)
 
@@ -640,7 +633,7 @@ def plan_lanes(zones, forbidden):
         centre = snap(sum(lane.xs) / len(lane.xs))
         candidates = sorted(set(lane.xs) | set(run.xs) | {centre}, key=lambda x: (cost(x), abs(x - centre)))
         candidates += [centre + sign * step * 100 for step in range(1, 600) for sign in (1, -1)]
-        x = next((x for x in candidates if free(x, width)), None)
+        x = next((x for x in candidates if free(x, width, net)), None)
         if x is None:
             raise DrawError(f"no room for a Metal4 line of {net}")
         lines.append((net, x, width, lane, run))

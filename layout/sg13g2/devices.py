@@ -128,7 +128,7 @@ class Transistor:
     into the channel; it is given its RMS current and collects each net on its own run of the strips.
     """
 
-    def __init__(self, canvas, device, supply, current=None, compact=False, flip=False):
+    def __init__(self, canvas, device, supply, current=None, compact=False):
         self.device = device
         self.supply = supply
         self.current = current
@@ -136,10 +136,6 @@ class Transistor:
         self.shape = Geometry(canvas, device)
         first = device.s if device.d != supply else device.d
         second = device.d if first == device.s else device.s
-        if flip:
-            if supply in (first, second):
-                raise DrawError(f"{device.name}: a device on {supply} keeps its supply strip first")
-            first, second = second, first
         self.nets = (first, second)
         self.centres = [(left + right) // 2 for left, _, right, _ in self.shape.strips]
         self.contact_x = self.shape.gate_contacts()
@@ -150,7 +146,6 @@ class Transistor:
         self.poly = (min(self.shape.fingers[0][0], self.contact_x[0] - 70),
                      max(self.shape.fingers[-1][2], self.contact_x[-1] + 230))
         self.x0 = self.row_y = self.toward = None
-        self.recess = 0
         self.to_bar = None
         self.band_nets = set()
         self.gate_nets = set()
