@@ -26,7 +26,7 @@ The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with
 
 A master that is set exactly at a falling edge of IN can still leave the slave undecided at the next rising edge. With EN's rise moved in steps of 0.025 ps across that point on the schematic at slow_hot, the re-enable ratio exceeded 1.10 in a window of about 0.1 ps of the 417 ps period, with 1.1003 at most (``burst`` deck with EN's rise 1078.2 to 1078.3 ps after its fall, step a 200th of a period). A random phase of EN falls in that window about once in 4000 re-enables.
 
-A wake costs between one and two periods more than before the synchroniser, depending on EN's phase against IN. At the wake bench's phase the master must decide within the half period in which IN is high after EN rises, and the slave and the buffer within the following low half period, for the cell to reach 90% of its swing in two periods (0.833 ns). The schematic does so at every corner. WAKE_RESULT With IN stopped the chain never restarts, so a cell that is enabled without a carrier stays parked with MN on.
+A wake costs between one and two periods more than before the synchroniser, depending on EN's phase against IN. At the wake bench's phase the master must decide within the half period in which IN is high after EN rises, and the slave and the buffer within the following low half period, for the cell to reach 90% of its swing in two periods (0.833 ns). The schematic does so at every corner, and so does the extracted cell, but with little room at slow_hot: there ENC rises 3.20 periods after the start of the bench, 21 ps before the rising edge of IN that starts the chain. An earlier layout that ran the synchroniser's nets through the channel, with 5 to 8 fF on each, slipped the start by two periods at slow_hot (t90 1.667 ns); the synchroniser is therefore drawn as a block of its own with local wiring of 1 to 2.6 fF a net. With IN stopped the chain never restarts, so a cell that is enabled without a carrier stays parked with MN on.
 
 Benches
 -------
@@ -77,3 +77,31 @@ While the tank rings down, MN holds OUT at VSS and empties the load's series cap
 The limit follows from the shortest time for which a low-duty-cycle radio parks the amplifier between two of its own transmissions. In Bluetooth Low Energy two packets on the same channel are separated by the inter frame space T_IFS of 150 us (Bluetooth Core Specification, Volume 6, Part B, Section 4.1), and the transmitter turns to receive in that interval. The split must be back within a tenth of it, 15 us, so that the power devices hold the split for at least 90% of the shortest off interval and every wake that the protocol allows finds the cell in the state that the wake bench starts from. The factor of ten leaves room for the temperatures and supplies between the corners and for the spread of the keeper's current.
 
 The recovery is predicted by the sizing, which integrates C dV / I from OUT at VSS to 40% of the supply with the keeper's and the power pair's currents from the device tables. On the schematic at tt the prediction without the wiring allowance is 8% above the recover bench, which ``tests/test_predictions.py`` holds within 20%.
+
+Results
+-------
+
+The rows on the extracted cell, from ``signoff run signoff/classd_sg13g2.toml`` on commit 39a9ed5:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 25 30
+
+   * - Row
+     - Limit
+     - Worst
+     - Range
+   * - reenable_overshoot
+     - 1.10
+     - 1.044 (tt, a quarter period, time off 0.2 ns)
+     - 1.035 to 1.044 over the four phases
+   * - reenable_overshoot_corners
+     - 1.10
+     - 1.073 (slow_hot, time off 3 ns)
+     - 1.032 (fast_cold) to 1.073
+   * - split_recovery
+     - 15 us
+     - 6.16 us (fs)
+     - 0.83 us (fast_cold) to 6.16 us
+
+MP holds 0.59 (fast_cold) to 0.75 (slow_hot) of the supply 1 us after EN falls. The whole burst sweep, run once on the extracted cell at the four other corners outside the sign-off run (``signoff sim`` on the same commit), gave at most 1.075 (slow_hot, a quarter period), so the three cases chosen at tt come within 0.002 of the worst there. On the schematic the whole sweep at every corner gives at most 1.084, at slow_hot.
