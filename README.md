@@ -19,10 +19,10 @@ make test           # build every kit, run the unit tests and every sign-off run
 
 | Command | Time on two cores | Run that measured it |
 |---|---|---|
-| `make run` | 16 min | a fresh clone of 9dcabbc with an empty HOME, 955 s |
-| `make test` | 11 min | `.ci/run` on a fresh clone of 9dcabbc with an empty HOME, 659 s |
+| `make run` | 12 min | a fresh clone of 77f44f5 with an empty HOME, 720 s |
+| `make test` | 13 min | `.ci/run` on a fresh clone of 77f44f5 with an empty HOME, 773 s |
 
-Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
+The two runs were made at the same time, each held to two cores of its own with `taskset`. Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
 
 The individual steps are `make build`, `make signoff` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well.
 
