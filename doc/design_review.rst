@@ -15,12 +15,12 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - R1
      - The off-state budget left out the driver. At ff, 1.65 V, 27 °C on SG13G2 the keeper and output pair drew 169 nA and the parked driver 53 to 88 nA more, about half of it gate current of on devices, against the 200 nA limit.
      - high
-     - The sizing counts the parked driver: lone off devices at the full supply, stacked ones at half, and the gate current of every on device, from tables taken at each evaluation point. The chain has an odd number of stages, so it parks low and the wide final-stage NMOS devices are off. Every device on a static gate that holds the full supply alone is drawn at the shortest length that the leakage table allows, and only XFN_C needs more than the minimum (0.18 um). The keeper is three 0.5 by 0.5 um diodes a side. The whole cell was simulated in the off state at every evaluation point before the layout (``doc/offstate_sg13g2.md``): 149 nA at fast_cold temp=27 on the schematic, and 147 nA on the extracted cell in the sign-off run of commit 39a9ed5.
+     - The sizing counts the parked driver: lone off devices at the full supply, stacked ones at half, and the gate current of every on device, from tables taken at each evaluation point. The chain has an odd number of stages, so it parks low and the wide final-stage NMOS devices are off. Every device on a static gate that holds the full supply alone is drawn at the shortest length that the leakage table allows, and only XFN_C needs more than the minimum (0.18 um). The keeper is three 0.5 by 0.5 um diodes a side. The whole cell was simulated in the off state at every evaluation point before the layout (``doc/offstate_sg13g2.md``): 150 nA at fast_cold temp=27 on the schematic, and 147 nA on the extracted cell in the sign-off run of commit COMMIT.
      - Sign-off row leak_off on the extracted cell at every corner at 27 °C; ``tests/test_predictions.py`` (leakage at fast_cold temp=27).
    * - R2
      - The off-state equation could not predict leakage: keeper current from off-device tables about 2000 times low, gate current absent, and on SKY130 a binned model library that signoff does not use.
      - high
-     - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). On SG13G2 the off-state solve gives 162 nA and a split of 0.532 at fast_cold temp=27, where ngspice gives 149 nA and 0.532 on the schematic (``doc/offstate_sg13g2.md``).
+     - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). On SG13G2 the off-state solve gives 162 nA and a split of 0.532 at fast_cold temp=27, where ngspice gives 150 nA and 0.532 on the schematic (``doc/offstate_sg13g2.md``).
      - ``tests/test_predictions.py`` at tt and fast_cold temp=27; ``tests/test_kits.py`` for the model sections. The agreement report at every evaluation point is not built yet (``sicdsize:tool:agreement_sg13g2``).
    * - R3
      - The refinement never saw the binding leakage point: leak_off is judged at 27 °C at every corner, so at ff, 1.65 V, 27 °C, which none of the five corners is.
@@ -30,7 +30,7 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - R4
      - The search settles on the pout_ratio limit, and wiring pushes it under: 0.704 at slow_hot becomes 0.696 with 0.5 ohm in each supply.
      - high
-     - The refinement is not built yet (``sicdsize:tool:refine``). The first equation set sizes the output pair for pout_ratio 0.78 at slow_hot on the schematic, which leaves room for wiring, and carries a wiring allowance on every driver net and on OUT. ngspice gives 0.782 there on the schematic and 0.752 on the extracted cell (sign-off run of commit 39a9ed5).
+     - The refinement is not built yet (``sicdsize:tool:refine``). The first equation set sizes the output pair for pout_ratio 0.78 at slow_hot on the schematic, which leaves room for wiring, and carries a wiring allowance on every driver net and on OUT. ngspice gives 0.782 there on the schematic and 0.752 on the extracted cell (sign-off run of commit COMMIT).
      - Sign-off row pout_ratio on the extracted cell; the guard bands and the wiring allowance come with the refinement.
    * - R5
      - wake_t90 could not fail: the reference swing was the bench's own last period, and a cell that never woke reported one period.
@@ -75,12 +75,12 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - B1
      - A re-enable inside the late-disable window overstresses MP. EN falls, stays low for 0.2 to 10 ns and rises while GN is still releasing MN, so GN snaps low and GP falls while OUT floats near 0 and the GP edge couples OUT to -0.33 V. On the extracted cell at tt MP reached 1.140 of its steady peak (t_off 3 ns, a quarter period after the carrier's phase 0) and 1.135 after a 200 ps glitch; on the schematic 15 of 36 runs exceeded 1.10, up to 1.204 at tt and 1.142 at fast_cold. F2 below is the same case.
      - high
-     - Fixed. An enable synchroniser (``doc/bursts.rst``) lets a rising EN reach the input gate only at a falling edge of IN and only once ENLB is high, so MN holds OUT until the first full MP half period, and a falling EN resets it at once. XE2_N and XE3_P, which carry only the late disable's slow edges, drive with a late taper of 16, which keeps their gate current while parked small and leaves leak_off where it was with the synchroniser's devices added (149.2 nA at fast_cold temp=27 on the schematic, 150.3 nA before). On the schematic, with the whole sweep at every corner, the worst ratio is 1.084 (slow_hot, a quarter period); on the extracted cell it is 1.044 over the whole sweep at tt and 1.073 at slow_hot for the three cases that are worst at tt (sign-off run of commit 39a9ed5).
+     - Fixed. An enable synchroniser (``doc/bursts.rst``) lets a rising EN reach the input gate only at a falling edge of IN and only once ENLB is high, so MN holds OUT until the first full MP half period, and a falling EN resets it at once. XE2_N and XE3_P, which carry only the late disable's slow edges, drive with a late taper of 16, which keeps their gate current while parked small and leaves leak_off where it was with the synchroniser's devices added (149.9 nA at fast_cold temp=27 on the schematic, 150.3 nA before). On the schematic, with the whole sweep at every corner, the worst ratio is 1.085 (slow_hot, a quarter period); on the extracted cell it is 1.044 over the whole sweep at tt and 1.073 at slow_hot for the three cases that are worst at tt (sign-off run of commit COMMIT).
      - Project rows reenable_overshoot (the whole sweep at tt) and reenable_overshoot_corners (its three worst cases at the other corners); ``tests/test_burst.py`` for the bench's cases.
    * - B2
      - The off-state split is reached only microseconds after a disable. MN's hold empties the load's series capacitor, and only the keeper's tens of nA and the power pair's leakage charge it back: MP held 0.654 of the supply 1 us after EN fell at tt, and OUT reached 0.40 of the supply 1.85 us (tt) and 3.19 us (slow_hot) after it. The split rows are judged at the operating point, so no bench saw it.
      - medium
-     - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; 0.83 to 6.16 us on the extracted cell in the sign-off run of commit 39a9ed5). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
+     - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; 0.83 to 6.16 us on the extracted cell in the sign-off run of commit COMMIT). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
      - Project row split_recovery at every corner; ``tests/test_predictions.py`` holds the sizing's prediction to the recover bench at tt; ``tests/test_recover_post.py`` for the bench's measurement.
 
 Review of the change to XFP's gating
@@ -115,7 +115,7 @@ Gating XFP with ENLB in place of EN changes the architecture, so the change had 
    * - F4
      - The plan's leakage rules are not all met, though leak_off is: at ff, 1.65 V, 27 °C, on the sizing of the time of the review, MP leaks 60 nA against its 20 nA share, the gate current of on devices is about 34 nA against 30, and XD3_P of the chain leaks 14 nA holding the full supply alone.
      - low
-     - MP stays at 0.13 um because the longer channel would cost about 1.8 times its gate capacitance and the drain_eff row has no room for it. The chain's last stage switches at the carrier and stays short. Every device on a static gate that holds the full supply alone is drawn at the shortest length that keeps it under 10 nA at the leak_off points, and only XFN_C needs 0.18 um. The total, 147 nA on the extracted cell (sign-off run of commit 39a9ed5), meets the 200 nA row.
+     - MP stays at 0.13 um because the longer channel would cost about 1.8 times its gate capacitance and the drain_eff row has no room for it. The chain's last stage switches at the carrier and stays short. Every device on a static gate that holds the full supply alone is drawn at the shortest length that keeps it under 10 nA at the leak_off points, and only XFN_C needs 0.18 um. The total, 147 nA on the extracted cell (sign-off run of commit COMMIT), meets the 200 nA row.
      - Sign-off row leak_off; stretch row leak_hot, unmet at 85 °C.
 
 Review of the enable synchroniser
@@ -135,7 +135,7 @@ The synchroniser of B1 changes the architecture, so it had a separate review, wh
    * - S1
      - A master that is set close to a falling edge of IN leaves a slow slave undecided at the next rising edge, so ENC rises while IN is high and the chain starts with a runt. At slow_hot the re-enable ratio exceeded 1.10, up to 1.164, in a window of about 12 ps of EN's rise time in every period.
      - high
-     - The set paths of both latches are twice the latch size, the slave's IN gate takes what the IN limit leaves, and ENC is buffered. On the schematic the window in which the ratio exceeds 1.10 at slow_hot is now about 0.1 ps of the 417 ps period, with 1.1003 at most (``doc/bursts.rst``). The residual is not removed; a random phase of EN meets it about once in 4000 re-enables at slow_hot.
+     - The set paths of both latches are twice the latch size, the slave's rising path four times, the slave's IN gate takes what the IN limit leaves, and ENC is buffered. On the schematic at slow_hot the ratio now reaches 1.1000 at one step of a 0.02 ps scan of EN's rise time and stays under 1.10 elsewhere (``doc/bursts.rst``). The residual is not removed.
      - A bisection of EN's rise time on the schematic at slow_hot, run once; no row, because the sweep's fixed cases do not fall in the window.
    * - S2
      - The slave took 301 ps at slow_hot to pass the master's decision on, more than half a period, so a wake could start a period late or on a runt.
@@ -168,7 +168,7 @@ The synchroniser of B1 changes the architecture, so it had a separate review, wh
      - Not fixed. The old cell gave 1.095 in the same case on the schematic, so it is not caused by the synchroniser. The phase sweep of the disable row runs at tt only.
      - Project row disable_phase at tt; locked stretch row disable_overshoot at every corner at its phase.
 
-The synchroniser as built, with the buffer on ENC, the stronger set and reset paths and the late taper, had a second review by a fresh reviewer on the schematic of the sizing record. It ran the burst, wake and recover benches at the five corners and at points outside them (the slow_hot models and supply at 27 °C and -40 °C, tt, sf and fs at -40 °C), EN glitches from 20 ps to 5 ns at many phases, random EN codes with symbols of 1.25 to 2.5 ns, IN stopped high and low, and power-up with EN high. It ran no extracted netlist, no mismatch, no pair or pa bench and no SKY130. Every row held at the five corners. Its findings are below.
+The synchroniser as built, with the buffer on ENC, the stronger set and reset paths and the late taper, had a second review by a fresh reviewer on the schematic of the sizing record of commit 81b9a52. After it the slave's rising path was drawn stronger (XS_PQ and XS_IN from 0.6 to 1.2 um, XS_OP from 0.77 to 1.16 um), which the review did not see; T4's band was not measured again on the present record. It ran the burst, wake and recover benches at the five corners and at points outside them (the slow_hot models and supply at 27 °C and -40 °C, tt, sf and fs at -40 °C), EN glitches from 20 ps to 5 ns at many phases, random EN codes with symbols of 1.25 to 2.5 ns, IN stopped high and low, and power-up with EN high. It ran no extracted netlist, no mismatch, no pair or pa bench and no SKY130. Every row held at the five corners. Its findings are below.
 
 .. list-table::
    :header-rows: 1

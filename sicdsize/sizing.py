@@ -205,7 +205,7 @@ def size(kit, tables, say=print):
     for name, nets in topology.FIXED.items():
         if name.startswith(("XM_", "XS_")):
             devices[name] = _device(kit, kit.wmin if nets[3] == "IN" else kit.latch_um)
-    for name in ("XM_NE", "XM_NL", "XS_PQ", "XS_NQ", "XS_IN"):
+    for name in ("XM_NE", "XM_NL", "XS_NQ"):
         devices[name] = _device(kit, 2 * kit.latch_um)
     devices["XM_NI"] = devices["XS_IP"] = _device(kit, kit.latch_um)
     fixed_in_ff = sum(devices[name]["w"] * (cap_p if nets[1] == "pmos" else cap_n)
@@ -225,6 +225,11 @@ def size(kit, tables, say=print):
     spare_um = (kit.cin_max_ff - inputs[0] - fixed_in_ff) / cap_p
     devices["XS_PI"] = _device(kit, min(2 * kit.latch_um, math.floor(spare_um * 100) / 100))
     devices["XS_OP"], devices["XS_ON"] = devices["XG_PB"], devices["XG_NB"]
+
+    # the slave's rising path (SL up, SLB down, ENC up) must settle within the low half period of IN at the slow
+    # corner with the wiring of the drawn block, which leaves 20 ps at latch sizes, so it is drawn stronger
+    devices["XS_PQ"] = devices["XS_IN"] = _device(kit, 4 * kit.latch_um)
+    devices["XS_OP"] = _device(kit, 1.5 * devices["XG_PB"]["w"])
 
     # a falling EN must reach ENC within a period whatever IN does, so the asynchronous reset path
     # (XM_PE, XS_NQ, XS_IP, XS_ON) is as strong as the input gate where it drives a gate of the chain

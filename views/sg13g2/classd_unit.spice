@@ -93,7 +93,7 @@ xXS_NI
 xXS_PQ
 + SL QMB S2 VDD 
 + sg13_lv_pmos
-+ w='0.6u' l='0.13u' ng='1' m='1' 
++ w='1.2u' l='0.13u' ng='1' m='1' 
 
 xXS_PB
 + S2 SLB VDD VDD 
@@ -113,12 +113,12 @@ xXS_IP
 xXS_IN
 + SLB SL VSS VSS 
 + sg13_lv_nmos
-+ w='0.6u' l='0.13u' ng='1' m='1' 
++ w='1.2u' l='0.13u' ng='1' m='1' 
 
 xXS_OP
 + ENC SLB VDD VDD 
 + sg13_lv_pmos
-+ w='0.77u' l='0.13u' ng='1' m='1' 
++ w='1.16u' l='0.13u' ng='1' m='1' 
 
 xXS_ON
 + ENC SLB VSS VSS 
