@@ -22,9 +22,9 @@ EN reaches the cell by two paths.
      - ENC falls within a period whatever IN does, the input gate XG parks the chain low, MP is released and MN takes OUT
      - the master sets while IN is high and ENLB is high, the slave passes it on at the next falling edge of IN, and the chain starts at the rising edge after that
 
-The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and an inverter of the input gate's size drives ``ENC = not SLB``. SL therefore starts to rise only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has what the slave leaves of the low half period to settle before it can reach the chain. With the slave at latch size the slave and the buffer took 125 to 135 ps of the 208 ps at the slow models, so ENC could still rise after IN when the master decided late: in a band of EN's rise time of about 3 ps in every period at slow_hot the first MP half period was cut short, to 169.5 ps, with a ratio of 1.087 (design review, T4). The slave's rising path is now drawn stronger, and the band has not been measured again. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
+The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and a buffer inverter drives ``ENC = not SLB``. SL therefore starts to rise only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has what the slave leaves of the low half period to settle before it can reach the chain. With the slave at latch size the slave and the buffer took 125 to 135 ps of the 208 ps at the slow models, so ENC could still rise after IN when the master decided late: in a band of EN's rise time of about 3 ps in every period at slow_hot the first MP half period was cut short, to 169.5 ps, with a ratio of 1.087 (design review, T4). The slave's rising path is now drawn stronger, and the band has not been measured again. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
 
-A master that is set exactly at a falling edge of IN can still leave the slave undecided at the next rising edge. With EN's rise moved in steps of 0.02 ps across that point on the schematic at slow_hot, the re-enable ratio reached 1.1000 at one step (EN rising 1071.84 ps after its fall, a step of a 200th of a period) and stayed under 1.10 at every other, so the window is narrower than 0.04 ps of the 417 ps period.
+A master that is set exactly at a falling edge of IN can still leave the slave undecided at the next rising edge. With EN's rise moved in steps of 0.02 ps across that point on the schematic at slow_hot, the re-enable ratio reached 1.10001 at one step, just over the limit, (EN rising 1071.84 ps after its fall, a step of a 200th of a period) and stayed under 1.10 at every other, so the window is narrower than 0.04 ps of the 417 ps period.
 
 A wake costs between one and two periods more than before the synchroniser, depending on EN's phase against IN. At the wake bench's phase the master must decide within the half period in which IN is high after EN rises, and the slave and the buffer within the following low half period, for the cell to reach 90% of its swing in two periods (0.833 ns). The schematic does so at every corner, and so does the extracted cell, but with little room at slow_hot: there ENC rises 3.14 periods after the start of the bench, 45 ps before the rising edge of IN that starts the chain. An earlier layout that ran the synchroniser's nets through the channel, with 5 to 8 fF on each, slipped the start by two periods at slow_hot (t90 1.667 ns); the synchroniser is therefore drawn as a block of its own with local wiring of 1 to 2.6 fF a net. With IN stopped the chain never restarts, so a cell that is enabled without a carrier stays parked with MN on.
 
@@ -81,7 +81,7 @@ The recovery is predicted by the sizing, which integrates C dV / I from OUT at V
 Results
 -------
 
-The rows on the extracted cell, from ``signoff run signoff/classd_sg13g2.toml`` on commit 39a9ed5:
+The rows on the extracted cell, from ``signoff run signoff/classd_sg13g2.toml`` on commit 38ef032:
 
 .. list-table::
    :header-rows: 1
@@ -93,15 +93,15 @@ The rows on the extracted cell, from ``signoff run signoff/classd_sg13g2.toml`` 
      - Range
    * - reenable_overshoot
      - 1.10
-     - 1.044 (tt, a quarter period, time off 0.2 ns)
-     - 1.035 to 1.044 over the four phases
+     - 1.036 (tt, a quarter period, time off 5 ns)
+     - 1.035 to 1.036 over the four phases
    * - reenable_overshoot_corners
      - 1.10
-     - 1.073 (slow_hot, time off 3 ns)
-     - 1.032 (fast_cold) to 1.073
+     - 1.075 (slow_hot, time off 10 ns)
+     - 1.033 (fast_cold) to 1.075
    * - split_recovery
      - 15 us
      - 6.16 us (fs)
      - 0.83 us (fast_cold) to 6.16 us
 
-MP holds 0.59 (fast_cold) to 0.75 (slow_hot) of the supply 1 us after EN falls. The whole burst sweep, run once on the extracted cell at the four other corners outside the sign-off run (``signoff sim`` on the same commit), gave at most 1.075 (slow_hot, a quarter period), so the three cases chosen at tt come within 0.002 of the worst there. On the schematic the whole sweep at every corner gives at most 1.085, at slow_hot.
+MP holds 0.59 (fast_cold) to 0.75 (slow_hot) of the supply 1 us after EN falls. The whole burst sweep, run once on the extracted cell at the four other corners outside the sign-off run (``signoff sim`` on the same commit), gave at most 1.075 (slow_hot, a quarter period, time off 10 ns), the same case as the worst of the three chosen at tt. On the schematic the whole sweep at every corner gives at most 1.085, at slow_hot.

@@ -15,7 +15,7 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - R1
      - The off-state budget left out the driver. At ff, 1.65 V, 27 °C on SG13G2 the keeper and output pair drew 169 nA and the parked driver 53 to 88 nA more, about half of it gate current of on devices, against the 200 nA limit.
      - high
-     - The sizing counts the parked driver: lone off devices at the full supply, stacked ones at half, and the gate current of every on device, from tables taken at each evaluation point. The chain has an odd number of stages, so it parks low and the wide final-stage NMOS devices are off. Every device on a static gate that holds the full supply alone is drawn at the shortest length that the leakage table allows, and only XFN_C needs more than the minimum (0.18 um). The keeper is three 0.5 by 0.5 um diodes a side. The whole cell was simulated in the off state at every evaluation point before the layout (``doc/offstate_sg13g2.md``): 150 nA at fast_cold temp=27 on the schematic, and 147 nA on the extracted cell in the sign-off run of commit COMMIT.
+     - The sizing counts the parked driver: lone off devices at the full supply, stacked ones at half, and the gate current of every on device, from tables taken at each evaluation point. The chain has an odd number of stages, so it parks low and the wide final-stage NMOS devices are off. Every device on a static gate that holds the full supply alone is drawn at the shortest length that the leakage table allows, and only XFN_C needs more than the minimum (0.18 um). The keeper is three 0.5 by 0.5 um diodes a side. The whole cell was simulated in the off state at every evaluation point before the layout (``doc/offstate_sg13g2.md``): 150 nA at fast_cold temp=27 on the schematic, and 147 nA on the extracted cell in the sign-off run of commit 38ef032.
      - Sign-off row leak_off on the extracted cell at every corner at 27 °C; ``tests/test_predictions.py`` (leakage at fast_cold temp=27).
    * - R2
      - The off-state equation could not predict leakage: keeper current from off-device tables about 2000 times low, gate current absent, and on SKY130 a binned model library that signoff does not use.
@@ -30,7 +30,7 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - R4
      - The search settles on the pout_ratio limit, and wiring pushes it under: 0.704 at slow_hot becomes 0.696 with 0.5 ohm in each supply.
      - high
-     - The refinement is not built yet (``sicdsize:tool:refine``). The first equation set sizes the output pair for pout_ratio 0.78 at slow_hot on the schematic, which leaves room for wiring, and carries a wiring allowance on every driver net and on OUT. ngspice gives 0.782 there on the schematic and 0.752 on the extracted cell (sign-off run of commit COMMIT).
+     - The refinement is not built yet (``sicdsize:tool:refine``). The first equation set sizes the output pair for pout_ratio 0.78 at slow_hot on the schematic, which leaves room for wiring, and carries a wiring allowance on every driver net and on OUT. ngspice gives 0.782 there on the schematic and 0.752 on the extracted cell (sign-off run of commit 38ef032).
      - Sign-off row pout_ratio on the extracted cell; the guard bands and the wiring allowance come with the refinement.
    * - R5
      - wake_t90 could not fail: the reference swing was the bench's own last period, and a cell that never woke reported one period.
@@ -75,12 +75,12 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - B1
      - A re-enable inside the late-disable window overstresses MP. EN falls, stays low for 0.2 to 10 ns and rises while GN is still releasing MN, so GN snaps low and GP falls while OUT floats near 0 and the GP edge couples OUT to -0.33 V. On the extracted cell at tt MP reached 1.140 of its steady peak (t_off 3 ns, a quarter period after the carrier's phase 0) and 1.135 after a 200 ps glitch; on the schematic 15 of 36 runs exceeded 1.10, up to 1.204 at tt and 1.142 at fast_cold. F2 below is the same case.
      - high
-     - Fixed. An enable synchroniser (``doc/bursts.rst``) lets a rising EN reach the input gate only at a falling edge of IN and only once ENLB is high, so MN holds OUT until the first full MP half period, and a falling EN resets it at once. XE2_N and XE3_P, which carry only the late disable's slow edges, drive with a late taper of 16, which keeps their gate current while parked small and leaves leak_off where it was with the synchroniser's devices added (149.9 nA at fast_cold temp=27 on the schematic, 150.3 nA before). On the schematic, with the whole sweep at every corner, the worst ratio is 1.085 (slow_hot, a quarter period); on the extracted cell it is 1.044 over the whole sweep at tt and 1.073 at slow_hot for the three cases that are worst at tt (sign-off run of commit COMMIT).
+     - Fixed. An enable synchroniser (``doc/bursts.rst``) lets a rising EN reach the input gate only at a falling edge of IN and only once ENLB is high, so MN holds OUT until the first full MP half period, and a falling EN resets it at once. XE2_N and XE3_P, which carry only the late disable's slow edges, drive with a late taper of 16, which keeps their gate current while parked small and leaves leak_off where it was with the synchroniser's devices added (149.9 nA at fast_cold temp=27 on the schematic, 150.3 nA before). On the schematic, with the whole sweep at every corner, the worst ratio is 1.085 (slow_hot, a quarter period); on the extracted cell it is 1.036 over the whole sweep at tt and 1.075 at slow_hot for the three cases that are worst at tt (sign-off run of commit 38ef032).
      - Project rows reenable_overshoot (the whole sweep at tt) and reenable_overshoot_corners (its three worst cases at the other corners); ``tests/test_burst.py`` for the bench's cases.
    * - B2
      - The off-state split is reached only microseconds after a disable. MN's hold empties the load's series capacitor, and only the keeper's tens of nA and the power pair's leakage charge it back: MP held 0.654 of the supply 1 us after EN fell at tt, and OUT reached 0.40 of the supply 1.85 us (tt) and 3.19 us (slow_hot) after it. The split rows are judged at the operating point, so no bench saw it.
      - medium
-     - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; 0.83 to 6.16 us on the extracted cell in the sign-off run of commit COMMIT). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
+     - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; 0.83 to 6.16 us on the extracted cell in the sign-off run of commit 38ef032). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
      - Project row split_recovery at every corner; ``tests/test_predictions.py`` holds the sizing's prediction to the recover bench at tt; ``tests/test_recover_post.py`` for the bench's measurement.
 
 Review of the change to XFP's gating
@@ -115,7 +115,7 @@ Gating XFP with ENLB in place of EN changes the architecture, so the change had 
    * - F4
      - The plan's leakage rules are not all met, though leak_off is: at ff, 1.65 V, 27 °C, on the sizing of the time of the review, MP leaks 60 nA against its 20 nA share, the gate current of on devices is about 34 nA against 30, and XD3_P of the chain leaks 14 nA holding the full supply alone.
      - low
-     - MP stays at 0.13 um because the longer channel would cost about 1.8 times its gate capacitance and the drain_eff row has no room for it. The chain's last stage switches at the carrier and stays short. Every device on a static gate that holds the full supply alone is drawn at the shortest length that keeps it under 10 nA at the leak_off points, and only XFN_C needs 0.18 um. The total, 147 nA on the extracted cell (sign-off run of commit COMMIT), meets the 200 nA row.
+     - MP stays at 0.13 um because the longer channel would cost about 1.8 times its gate capacitance and the drain_eff row has no room for it. The chain's last stage switches at the carrier and stays short. Every device on a static gate that holds the full supply alone is drawn at the shortest length that keeps it under 10 nA at the leak_off points, and only XFN_C needs 0.18 um. The total, 147 nA on the extracted cell (sign-off run of commit 38ef032), meets the 200 nA row.
      - Sign-off row leak_off; stretch row leak_hot, unmet at 85 °C.
 
 Review of the enable synchroniser
@@ -135,7 +135,7 @@ The synchroniser of B1 changes the architecture, so it had a separate review, wh
    * - S1
      - A master that is set close to a falling edge of IN leaves a slow slave undecided at the next rising edge, so ENC rises while IN is high and the chain starts with a runt. At slow_hot the re-enable ratio exceeded 1.10, up to 1.164, in a window of about 12 ps of EN's rise time in every period.
      - high
-     - The set paths of both latches are twice the latch size, the slave's rising path four times, the slave's IN gate takes what the IN limit leaves, and ENC is buffered. On the schematic at slow_hot the ratio now reaches 1.1000 at one step of a 0.02 ps scan of EN's rise time and stays under 1.10 elsewhere (``doc/bursts.rst``). The residual is not removed.
+     - The set paths of both latches are twice the latch size, the slave's rising path four times, the slave's IN gate takes what the IN limit leaves, and ENC is buffered. On the schematic at slow_hot the ratio now reaches 1.10001 at one step of a 0.02 ps scan of EN's rise time and stays under 1.10 elsewhere (``doc/bursts.rst``). The residual is not removed.
      - A bisection of EN's rise time on the schematic at slow_hot, run once; no row, because the sweep's fixed cases do not fall in the window.
    * - S2
      - The slave took 301 ps at slow_hot to pass the master's decision on, more than half a period, so a wake could start a period late or on a runt.
