@@ -19,8 +19,8 @@ make test           # build every kit, run the unit tests and every sign-off run
 
 | Command | Time on two cores | Run that measured it |
 |---|---|---|
-| `make run` | 12 min | a fresh clone of 77f44f5 with an empty HOME, 720 s |
-| `make test` | 13 min | `.ci/run` on a fresh clone of 77f44f5 with an empty HOME, 773 s |
+| `make run` | 12 min | a fresh clone of aa6e7b2 with an empty HOME, 720 s |
+| `make test` | 14 min | `.ci/run` on a fresh clone of aa6e7b2 with an empty HOME, 808 s |
 
 The two runs were made at the same time, each held to two cores of its own with `taskset`. Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
 
