@@ -168,7 +168,7 @@ The synchroniser of B1 changes the architecture, so it had a separate review, wh
      - Not fixed. The old cell gave 1.095 in the same case on the schematic, so it is not caused by the synchroniser. The phase sweep of the disable row runs at tt only.
      - Project row disable_phase at tt; locked stretch row disable_overshoot at every corner at its phase.
 
-The synchroniser as built, with the buffer on ENC, the stronger set and reset paths and the late taper, had a second review by a fresh reviewer on the schematic of the sizing record of commit 81b9a52. After it the slave's rising path was drawn stronger (XS_PQ and XS_IN from 0.6 to 1.2 um, XS_OP from 0.77 to 1.16 um), which the review did not see; T4's band was not measured again on the present record. It ran the burst, wake and recover benches at the five corners and at points outside them (the slow_hot models and supply at 27 °C and -40 °C, tt, sf and fs at -40 °C), EN glitches from 20 ps to 5 ns at many phases, random EN codes with symbols of 1.25 to 2.5 ns, IN stopped high and low, and power-up with EN high. It ran no extracted netlist, no mismatch, no pair or pa bench and no SKY130. Every row held at the five corners. Its findings are below.
+The synchroniser as built, with the buffer on ENC, the stronger set and reset paths and the late taper, had a second, separate review on the schematic of the sizing record of commit 81b9a52. It ran the burst, wake and recover benches at the five corners and at points outside them (the slow_hot models and supply at 27 °C and -40 °C, tt, sf and fs at -40 °C), EN glitches from 20 ps to 5 ns at many phases, random EN codes with symbols of 1.25 to 2.5 ns, IN stopped high and low, and power-up with EN high. It ran no extracted netlist, no mismatch, no pair or pa bench and no SKY130. Every row held at the five corners. Its findings are below. After the review the slave's rising path was drawn stronger (XS_PQ and XS_IN from 0.6 to 1.2 um, XS_OP from 0.77 to 1.16 um), which the review did not see; T4's band was not measured again on the present record.
 
 .. list-table::
    :header-rows: 1
