@@ -121,7 +121,7 @@ Gating XFP with ENLB in place of EN changes the architecture, so the change had 
 Review of the enable synchroniser
 ---------------------------------
 
-The synchroniser of B1 changes the architecture, so it had a separate review, which looked for failures with schematic runs on SG13G2 at every corner, with the burst, wake and disable stimuli, EN glitches and the off state; it ran no extracted netlist and no SKY130. It reviewed the first version of the synchroniser, in which the slave drove ENC directly, the synchroniser's devices were all at latch size and the late disable's slow edges were at hold size. S1 to S3 led to the present sizing and to the buffer on ENC.
+The synchroniser of B1 changes the architecture, so it had a separate review, which looked for failures with schematic runs on SG13G2 with the burst, wake and disable stimuli and the off state. Its findings come from tt, slow_hot and fast_cold; which other corners it ran is not recorded. It ran no extracted netlist and no SKY130. It reviewed the first version of the synchroniser, in which the slave drove ENC directly, the synchroniser's devices were all at latch size and the late disable's slow edges were at hold size. S1 to S3 led to the present sizing and to the buffer on ENC.
 
 .. list-table::
    :header-rows: 1

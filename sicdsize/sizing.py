@@ -198,15 +198,17 @@ def size(kit, tables, say=print):
     devices["XFN_C"] = _long_enough(kit, tables, leak_points, "p", final_n * kit.xfn_series)
     devices["XFP_H"] = devices["XFN_H"] = _device(kit, kit.hold_um)
 
-    # enable synchroniser: latch-size devices, since only its IN gates move at the carrier. The set paths, which
-    # decide how close to an edge of IN the master can still be resolved in time, are twice that, and the IN gates
-    # off them are the smallest.
+    # enable synchroniser: latch-size devices, since only its IN gates move at the carrier. The master's set path and
+    # the slave's reset pull-down are twice that, and the IN gates off the set paths are the smallest. The slave's
+    # rising path (SL up, SLB down, ENC up) must settle within the low half period of IN at the slow corner with the
+    # wiring of the drawn block, which leaves 20 ps at latch sizes, so its pull-up and inverter pull-down are four times.
     cap_n, cap_p = _gate_cap(typical, "n") * 1e15, _gate_cap(typical, "p") * 1e15
     for name, nets in topology.FIXED.items():
         if name.startswith(("XM_", "XS_")):
             devices[name] = _device(kit, kit.wmin if nets[3] == "IN" else kit.latch_um)
     for name in ("XM_NE", "XM_NL", "XS_NQ"):
         devices[name] = _device(kit, 2 * kit.latch_um)
+    devices["XS_PQ"] = devices["XS_IN"] = _device(kit, 4 * kit.latch_um)
     devices["XM_NI"] = devices["XS_IP"] = _device(kit, kit.latch_um)
     fixed_in_ff = sum(devices[name]["w"] * (cap_p if nets[1] == "pmos" else cap_n)
                       for name, nets in topology.FIXED.items() if name.startswith(("XM_", "XS_")) and nets[3] == "IN" and name != "XS_PI")
@@ -220,19 +222,16 @@ def size(kit, tables, say=print):
     devices["XG_PA"] = devices["XG_PB"] = _device(kit, kit.beta * gate_unit)
     devices["XG_NA"] = devices["XG_NB"] = _device(kit, kit.beta * gate_unit)
 
-    # the slave's IN gate, on the slowest set path, takes what is left under the IN limit, up to twice the latch
-    # size; ENC is buffered by devices as wide as the input gate's, which hold it against the coupling from G1
+    # the slave's IN gate, on the slowest set path, takes what is left under the IN limit, up to twice the latch size.
+    # ENC is buffered by an inverter whose nmos is as wide as the input gate's and holds ENC against the coupling
+    # from G1, and whose pmos, on the rising path, is half again as wide.
     spare_um = (kit.cin_max_ff - inputs[0] - fixed_in_ff) / cap_p
     devices["XS_PI"] = _device(kit, min(2 * kit.latch_um, math.floor(spare_um * 100) / 100))
-    devices["XS_OP"], devices["XS_ON"] = devices["XG_PB"], devices["XG_NB"]
-
-    # the slave's rising path (SL up, SLB down, ENC up) must settle within the low half period of IN at the slow
-    # corner with the wiring of the drawn block, which leaves 20 ps at latch sizes, so it is drawn stronger
-    devices["XS_PQ"] = devices["XS_IN"] = _device(kit, 4 * kit.latch_um)
+    devices["XS_ON"] = devices["XG_NB"]
     devices["XS_OP"] = _device(kit, 1.5 * devices["XG_PB"]["w"])
 
-    # a falling EN must reach ENC within a period whatever IN does, so the asynchronous reset path
-    # (XM_PE, XS_NQ, XS_IP, XS_ON) is as strong as the input gate where it drives a gate of the chain
+    # a falling EN must reach ENC within a period whatever IN does, so XM_PE, which starts the asynchronous reset,
+    # is as wide as the input gate's pmos
     devices["XM_PE"] = devices["XG_PB"]
     sync_in_ff = fixed_in_ff + devices["XS_PI"]["w"] * cap_p
 
@@ -287,6 +286,7 @@ def size(kit, tables, say=print):
 
     # predictions at every point
     predicted = {}
+    c_series = 1 / (2 * math.pi * fc * q_load * r_load)
     for row in rows:
         for point in row.points:
             table = tables[point.name]
@@ -304,9 +304,8 @@ def size(kit, tables, say=print):
                 split, leak = off_state(record, table, shape, count)
                 entry["split_n"] = round(split, 4)
                 entry["leak_na"] = round(leak * 1e9, 2)
-            if row.name in SPLIT_ROWS and not point.seed:
-                c_load = 1 / (2 * math.pi * fc * q_load * r_load)
-                entry["recover_us"] = round(recovery(kit, record, table, shape, count, c_load, _row(rows, "split_mn").low) * 1e6, 3)
+            if row.name in SPLIT_ROWS and not point.seed and "recover_us" not in entry:
+                entry["recover_us"] = round(recovery(kit, record, table, shape, count, c_series, _row(rows, "split_mn").low) * 1e6, 3)
 
     v1 = equations.fundamental(max(point.vdd for point in pa_points), r_load, 0.0)
     out_rms = v1 / r_load / math.sqrt(2) * 1e3
