@@ -2,15 +2,8 @@
 
 import math
 
-from . import equations, points, topology
-
-LEAK_ROWS = ("leak_off",)
-SPLIT_ROWS = ("split_mp", "split_mn", "split_mp_mc", "split_mn_mc")
-# nets that hold still while the cell runs: the enables and every node of the synchroniser but its IN gates
-SYNC = ("QM", "QMB", "SL", "SLB", "ENC", "M1", "M2", "M3", "S1", "S2")
-STATIC = ("EN", "ENL", "ENLB", "D") + SYNC
-POWER_ROWS = ("pout_ratio", "drain_eff")
-
+from . import equations, points, predict, topology
+from .predict import LEAK_ROWS, SPLIT_ROWS, STATIC, parked_nodes, parked_state
 
 class SizingError(RuntimeError):
     pass
@@ -43,7 +36,7 @@ def _long_enough(kit, tables, leak_points, kind, width, drawn=None):
     lengths = sorted(length for length in {float(key.split("_")[1]) for key in next(iter(tables.values()))["leak"]} if length >= drawn)
     for length in lengths:
         wide = width * length / drawn
-        worst = max(_leak(tables[point.name], kind, length, tables[point.name]["vdd"]) * wide for point in leak_points)
+        worst = max(predict.leak(tables[point.name], kind, length, tables[point.name]["vdd"]) * wide for point in leak_points)
         if worst <= kit.lone_leak_na * 1e-9:
             return _device(kit, wide, length)
     raise SizingError(f"no length in the leakage table keeps a {width:.1f} um {kind}mos within {kit.lone_leak_na} nA")
@@ -55,14 +48,6 @@ def _log_interpolate(pairs, x):
     return math.exp(equations.interpolate([a for a, _ in pairs], [b for _, b in pairs], math.log(x)))
 
 
-def parked_state(device, nodes):
-    """on, alone (off, holding the full supply), stacked (off, beside a floating node) or idle."""
-    if nodes[device.g] == (1 if device.kind == "nmos" else 0):
-        return "on"
-    drain, source = nodes[device.d], nodes[device.s]
-    if drain is None or source is None:
-        return "stacked"
-    return "alone" if drain != source else "idle"
 
 
 def _gate_cap(table, kind):
@@ -97,77 +82,16 @@ def _inverter(kit, input_ff, typical):
     return _device(kit, kit.beta * unit), _device(kit, unit)
 
 
-def parked_nodes(chain_stages, level_in):
-    """Logic level of each driver node with EN low and the chain parked; None for a floating stack node."""
-    nodes = {"IN": level_in, "EN": 0, "N1": 1, "G1": 1 if level_in else None, "GP": 1, "GN": 0, "FP": None, "FN": 0,
-             "D": 1, "ENLB": 0, "ENL": 1, "VDD": 1, "VSS": 0,
-             "QMB": 1, "QM": 0, "M1": None, "M2": None, "M3": 1, "SL": 0, "SLB": 1, "ENC": 0, "S1": 0, "S2": None if level_in else 1}
-    level = 1
-    for stage in range(1, chain_stages + 1):
-        level = 1 - level
-        nodes["C" if stage == chain_stages else f"N{stage + 1}"] = level
-    return nodes
 
 
-def _leak(table, kind, length, volts):
-    lengths = sorted(float(key.split("_")[1]) for key in table["leak"] if key.startswith(kind))
-    chosen = min(lengths, key=lambda known: abs(known - length))
-    return equations.interpolate(table["volts"], table["leak"][f"{kind}_{chosen:g}"], volts)
 
 
-def driver_leakage(record, table):
-    """Supply current of the parked driver in A: lone off devices at full supply, stacks at half, gates of on devices."""
-    vdd = table["vdd"]
-    devices = topology.subckt_devices(record, "classd_driver")
-    stages = sum(1 for device in devices if device.name.startswith("XD") and device.name.endswith("_P"))
-    worst = 0.0
-    for level_in in (0, 1):
-        nodes = parked_nodes(stages, level_in)
-        total = 0.0
-        for device in devices:
-            kind, state = device.kind[0], parked_state(device, nodes)
-            if state == "on":
-                total += table[f"ig_{kind}"] * device.w * device.l
-            elif state == "stacked":
-                total += _leak(table, kind, device.l, vdd / 2) * device.w / 2
-            elif state == "alone":
-                total += _leak(table, kind, device.l, vdd) * device.w
-        worst = max(worst, total)
-    return worst
 
 
-def _branches(record, table, keeper_shape, count):
-    """Currents of the upper and lower branch at OUT, power device and keeper half, each of the voltage across it."""
-    volts = table["volts"]
-    devices = {device.name: device for device in topology.devices(record)}
-    mp, mn = devices["MP"], devices["MN"]
-    diode = table["keeper"][keeper_shape]
-
-    def up(v):
-        return _leak(table, "p", mp.l, v) * mp.w + equations.keeper_half(volts, diode, count, v)
-
-    def down(v):
-        return _leak(table, "n", mn.l, v) * mn.w + equations.keeper_half(volts, diode, count, v)
-
-    return up, down
 
 
-def off_state(record, table, keeper_shape, count):
-    """(split_n, supply current in A) of the whole cell with EN low."""
-    vdd = table["vdd"]
-    up, down = _branches(record, table, keeper_shape, count)
-    out = equations.solve_off(vdd, up, down)
-    return out / vdd, up(vdd - out) + driver_leakage(record, table)
 
 
-def recovery(kit, record, table, keeper_shape, count, c_load, share):
-    """Seconds from MN's release, with OUT and the load's series capacitor at VSS, until OUT holds share of the
-    supply. The keeper and the power pair's leakage charge the series capacitor and OUT's own drain capacitance."""
-    vdd = table["vdd"]
-    up, down = _branches(record, table, keeper_shape, count)
-    devices = {device.name: device for device in topology.devices(record)}
-    c_out = (devices["MP"].w * table["qd_p"] + devices["MN"].w * table["qd_n"]) / vdd + kit.out_wire_ff * 1e-15
-    return equations.recharge_time(c_load + c_out, lambda v: up(vdd - v) - down(v), 0.0, share * vdd)
 
 
 def size(kit, tables, say=print):
@@ -270,8 +194,8 @@ def size(kit, tables, say=print):
         for count in (2, 3, 4):
             trial = {"devices": devices | {f"MB{half}{index}": _device(kit, *map(float, shape.split("x")), finger=99)
                                            for half in "PN" for index in range(1, count + 1)}}
-            splits = [off_state(trial, tables[point.name], shape, count)[0] for point in split_points]
-            leaks = [off_state(trial, tables[point.name], shape, count)[1] for point in leak_points]
+            splits = [predict.off_state(trial, tables[point.name])[0] for point in split_points]
+            leaks = [predict.off_state(trial, tables[point.name])[1] for point in leak_points]
             spread = max(abs(split - 0.5) for split in splits)
             limit = min(row.high for row in rows if row.name in LEAK_ROWS) * 1e-9
             tried.append(f"{count} x {shape}: split {0.5 + spread:.3f}, {max(leaks) * 1e9:.0f} nA")
@@ -281,31 +205,10 @@ def size(kit, tables, say=print):
         raise SizingError("no keeper holds the split within the band and the leakage within its margin: " + "; ".join(tried))
     best = min(options, key=lambda option: option[:2])
     record = best[4]
-    shape, count = best[2], best[3]
-    say(f"keeper: {count} diodes of {shape} um a side, worst split {0.5 + best[1]:.3f}, worst leakage {best[0] * 1e9:.1f} nA")
+    say(f"keeper: {best[3]} diodes of {best[2]} um a side, worst split {0.5 + best[1]:.3f}, worst leakage {best[0] * 1e9:.1f} nA")
 
     # predictions at every point
-    predicted = {}
-    c_series = 1 / (2 * math.pi * fc * q_load * r_load)
-    for row in rows:
-        for point in row.points:
-            table = tables[point.name]
-            entry = predicted.setdefault(point.name, {})
-            if row.name in POWER_ROWS:
-                ron = (equations.on_resistance(table["ron_n"], devices["MN"]["w"]) + equations.on_resistance(table["ron_p"], devices["MP"]["w"])) / 2
-                entry["ron_ohm"] = round(ron, 3)
-                entry["pout_ratio"] = round(equations.pout_ratio(point.vdd, r_load, ron, fc, kit.edge_ps * 1e-12), 4)
-                switched = _switched_charge(kit, record, table)
-                entry["pdrv_mw"] = round(equations.switching_power(switched, point.vdd, fc) * 1e3, 4)
-                drain = ((devices["MN"]["w"] * table["qd_n"] + devices["MP"]["w"] * table["qd_p"]) + kit.out_wire_ff * 1e-15 * point.vdd) * point.vdd * fc
-                p_out = equations.output_power(point.vdd, r_load, ron, fc, kit.edge_ps * 1e-12)
-                entry["de"] = round(equations.drain_efficiency(p_out, ron, r_load, drain, equations.switching_power(switched, point.vdd, fc)), 4)
-            if row.name in SPLIT_ROWS + LEAK_ROWS + ("leak_hot",):
-                split, leak = off_state(record, table, shape, count)
-                entry["split_n"] = round(split, 4)
-                entry["leak_na"] = round(leak * 1e9, 2)
-            if row.name in SPLIT_ROWS and not point.seed and "recover_us" not in entry:
-                entry["recover_us"] = round(recovery(kit, record, table, shape, count, c_series, _row(rows, "split_mn").low) * 1e6, 3)
+    predicted = predict.predictions(kit, record, tables, split_share=_row(rows, "split_mn").low)
 
     v1 = equations.fundamental(max(point.vdd for point in pa_points), r_load, 0.0)
     out_rms = v1 / r_load / math.sqrt(2) * 1e3
@@ -319,16 +222,3 @@ def size(kit, tables, say=print):
         "devices": record["devices"],
         "predicted": predicted,
     }
-
-
-def _switched_charge(kit, record, table):
-    """Charge taken from VDD each period on every node that the chain switches: gates, the driver's drains and
-    the wiring allowance."""
-    nodes = {}
-    for device in topology.devices(record):
-        kind = device.kind[0]
-        if device.g not in STATIC + ("IN",) and not device.name.startswith("MB"):
-            nodes[device.g] = nodes.get(device.g, 0.0) + table[f"qg_{kind}"] * device.w * (1 + kit.wire_fraction)
-        if device.subckt == "classd_driver" and device.d not in ("FP", "FN") + STATIC:
-            nodes[device.d] = nodes.get(device.d, 0.0) + table[f"qd_{kind}"] * device.w
-    return [charge + kit.wire_ff * 1e-15 * table["vdd"] for charge in nodes.values()]

@@ -1,6 +1,5 @@
 """The sizing record's predictions against a second simulation at the typical point."""
 
-import dataclasses
 import math
 import os
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 import pytest
 from conftest import bench_deck
 
-from sicdsize import characterise, kits, points, record, runner, sizing
+from sicdsize import characterise, kits, points, predict, record, runner
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tests/cases/decks"
@@ -61,11 +60,8 @@ def test_split_recovery(tmp_path):
     measured = runner.parse(done.stdout)["recover_us"]
 
     found = record.load(KIT.record)
-    keeper = found["devices"]["MBP1"]
-    count = sum(1 for name in found["devices"] if name.startswith("MBP"))
     params = dict(point.params)
     c_load = 1 / (2 * math.pi * params["fc"] * params["q_load"] * params["r_unit"])
     table = characterise.characterise(KIT, say=lambda text: None)["tt"]
-    expected = sizing.recovery(dataclasses.replace(KIT, out_wire_ff=0.0), found, table, f"{keeper['w']:g}x{keeper['l']:g}", count,
-                               c_load, 0.4) * 1e6
+    expected = predict.recovery(predict.bare(KIT), found, table, c_load, 0.4) * 1e6
     assert measured == pytest.approx(expected, rel=0.2)
