@@ -45,8 +45,27 @@ def switching_power(charges, vdd, fc):
     return fc * vdd * sum(charges)
 
 
-def drain_efficiency(p_out, r_on, r_load, p_drain, p_driver):
-    return p_out / (p_out * (1 + r_on / r_load) + p_drain + p_driver)
+def short_circuit_power(p_switch, share):
+    """The driver's short-circuit power, as the fitted share of its switching power."""
+    if not (math.isfinite(share) and share >= 0):
+        raise SolveError(f"a short-circuit share of {share} is not a fitted share")
+    return p_switch * share
+
+
+def crowbar_charge(guards, guard_ps):
+    """Crowbar charge per um of the NMOS power device and per period at a guard time, from (guard, charge) pairs.
+    Beyond the largest guard of the table the pair no longer overlaps, so the charge there holds."""
+    if len(guards) < 2:
+        raise SolveError("a crowbar table needs at least two guard times")
+    if guard_ps < guards[0][0]:
+        raise SolveError(f"a guard time of {guard_ps:.1f} ps lies below the crowbar table, which starts at {guards[0][0]:g} ps")
+    return interpolate([guard for guard, _ in guards], [charge for _, charge in guards], guard_ps)
+
+
+def drain_efficiency(p_out, r_on, r_load, p_drain, p_driver, p_crowbar=0.0):
+    """Output power over all supply power. The driver's short-circuit power is part of p_driver, and the output
+    pair's crowbar is its own term."""
+    return p_out / (p_out * (1 + r_on / r_load) + p_drain + p_crowbar + p_driver)
 
 
 def interpolate(xs, ys, x):

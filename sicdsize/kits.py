@@ -37,6 +37,7 @@ class Kit:
     xfn_series: float = 1.9
     taper: float = 4.0
     beta: float = 2.0
+    pair_ratio: float = 3.5
     cin_max_ff: float = 5.0
     hold_um: float = 0.3
     latch_um: float = 0.3

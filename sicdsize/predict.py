@@ -29,11 +29,22 @@ def keeper(record):
     return f"{first['w']:g}x{first['l']:g}", count
 
 
-def leak(table, kind, length, volts):
-    """Drain leakage per um of an off device of this length with volts across it."""
-    lengths = sorted(float(key.split("_")[1]) for key in table["leak"] if key.startswith(kind))
-    chosen = min(lengths, key=lambda known: abs(known - length))
-    return equations.interpolate(table["volts"], table["leak"][f"{kind}_{chosen:g}"], volts)
+def _at_finger(by_finger, finger, volts, table):
+    fingers = sorted(float(key) for key in by_finger)
+    finger = min(max(finger, fingers[0]), fingers[-1])
+    at = [equations.interpolate(table["volts"], by_finger[f"{known:g}"], volts) for known in fingers]
+    return equations.interpolate([math.log(known) for known in fingers], at, math.log(finger))
+
+
+def leak(table, kind, length, volts, finger=None):
+    """Drain leakage per um of an off device of this length and finger width with volts across it. Lengths between
+    those of the table are interpolated in the logarithm of the current; the widest finger stands in for none given."""
+    lengths = sorted(float(key.split("_")[1]) for key in table["leak"] if key.startswith(kind + "_"))
+    if not lengths or not lengths[0] - 1e-9 <= length <= lengths[-1] + 1e-9:
+        raise equations.SolveError(f"no {kind}mos leakage for a length of {length:g} um; the table holds {lengths}")
+    finger = finger or max(float(key) for key in table["leak"][f"{kind}_{lengths[0]:g}"])
+    at = [_at_finger(table["leak"][f"{kind}_{known:g}"], finger, volts, table) for known in lengths]
+    return equations.interpolate(lengths, at, length)
 
 
 def parked_state(device, nodes):
@@ -76,9 +87,9 @@ def driver_leakage(record, table):
             if state == "on":
                 total += table[f"ig_{kind}"] * device.w * device.l
             elif state == "stacked":
-                total += leak(table, kind, device.l, vdd / 2) * device.w / 2
+                total += leak(table, kind, device.l, vdd / 2, device.w / device.ng) * device.w / 2
             elif state == "alone":
-                total += leak(table, kind, device.l, vdd) * device.w
+                total += leak(table, kind, device.l, vdd, device.w / device.ng) * device.w
         worst = max(worst, total)
     return worst
 
@@ -92,10 +103,10 @@ def branches(record, table):
     diode = table["keeper"][shape]
 
     def up(v):
-        return leak(table, "p", mp.l, v) * mp.w + equations.keeper_half(volts, diode, count, v)
+        return leak(table, "p", mp.l, v, mp.w / mp.ng) * mp.w + equations.keeper_half(volts, diode, count, v)
 
     def down(v):
-        return leak(table, "n", mn.l, v) * mn.w + equations.keeper_half(volts, diode, count, v)
+        return leak(table, "n", mn.l, v, mn.w / mn.ng) * mn.w + equations.keeper_half(volts, diode, count, v)
 
     return up, down
 
@@ -131,8 +142,34 @@ def switched_charge(kit, record, table):
     return [charge + kit.wire_ff * 1e-15 * table["vdd"] for charge in nodes.values()]
 
 
+def _resistance(table, device, lmin):
+    return table[f"ron_{device.kind[0]}"] / device.w * device.l / lmin
+
+
+def guard_times(kit, record, table):
+    """(rising, falling) guard times of OUT's edges in s: from the half swing of the gate that turns one power device
+    off to that of the gate that turns the other on. Each final stage's delay is its fitted delay factor times
+    its linear-region resistance times the charge of its node over the supply."""
+    devices = {device.name: device for device in topology.devices(record)}
+    vdd = table["vdd"]
+
+    def node(gate_of, drains):
+        charge = table[f"qg_{devices[gate_of].kind[0]}"] * devices[gate_of].w * (1 + kit.wire_fraction)
+        charge += sum(table[f"qd_{devices[name].kind[0]}"] * devices[name].w for name in drains) + kit.wire_ff * 1e-15 * vdd
+        return charge / vdd
+
+    c_gp = node("MP", ("XFP_P", "XFP_H", "XFP_N"))
+    c_gn = node("MN", ("XFN_N", "XFN_H", "XFN_P"))
+    r = lambda *names: sum(_resistance(table, devices[name], kit.lmin) for name in names)
+    gn_falls = table["delay_n"] * r("XFN_N") * c_gn
+    gp_falls = table["delay_n"] * table["stack_n"] * r("XFP_N", "XFP_C") / 2 * c_gp
+    gp_rises = table["delay_p"] * r("XFP_P") * c_gp
+    gn_rises = table["delay_p"] * table["stack_p"] * r("XFN_P", "XFN_C") / 2 * c_gn
+    return gp_falls - gn_falls, gn_rises - gp_rises
+
+
 def power(kit, record, table, point):
-    """On-resistance, output power, driver power and drain efficiency in the pa condition at this point."""
+    """On-resistance, output power, driver power, losses and drain efficiency in the pa condition at this point."""
     params = dict(point.params)
     r_load, fc, vdd = params["r_unit"], params["fc"], point.vdd
     devices = record["devices"]
@@ -140,13 +177,22 @@ def power(kit, record, table, point):
     ron_p = equations.on_resistance(table["ron_p"], devices["MP"]["w"])
     ron = (ron_n + ron_p) / 2
     edge = kit.edge_ps * 1e-12
-    p_driver = equations.switching_power(switched_charge(kit, record, table), vdd, fc)
-    p_drain = ((devices["MN"]["w"] * table["qd_n"] + devices["MP"]["w"] * table["qd_p"]) + kit.out_wire_ff * 1e-15 * vdd) * vdd * fc
+    p_switch = equations.switching_power(switched_charge(kit, record, table), vdd, fc)
+    p_short = equations.short_circuit_power(p_switch, table["short"])
+    p_driver = p_switch + p_short
+    c_drain = (devices["MN"]["w"] * table["qd_n"] + devices["MP"]["w"] * table["qd_p"]) / vdd + kit.out_wire_ff * 1e-15
+    p_drain = equations.switching_power([c_drain * vdd], vdd, fc)
+    rising, falling = guard_times(kit, record, table)
+    guards = sorted((float(key), value) for key, value in table["crowbar"].items())
+    per_um = (equations.crowbar_charge(guards, rising * 1e12) + equations.crowbar_charge(guards, falling * 1e12)) / 2
+    p_crowbar = equations.switching_power([per_um * devices["MN"]["w"]], vdd, fc)
     p_out = equations.output_power(vdd, r_load, ron, fc, edge)
     return {"ron_n_ohm": round(ron_n, 3), "ron_p_ohm": round(ron_p, 3), "ron_ohm": round(ron, 3),
             "pout_ratio": round(equations.pout_ratio(vdd, r_load, ron, fc, edge), 4),
-            "pdrv_mw": round(p_driver * 1e3, 4),
-            "de": round(equations.drain_efficiency(p_out, ron, r_load, p_drain, p_driver), 4)}
+            "pdrv_mw": round(p_driver * 1e3, 4), "psc_mw": round(p_short * 1e3, 4),
+            "pd_mw": round(p_drain * 1e3, 4), "pcb_mw": round(p_crowbar * 1e3, 4),
+            "guard_rise_ps": round(rising * 1e12, 1), "guard_fall_ps": round(falling * 1e12, 1),
+            "de": round(equations.drain_efficiency(p_out, ron, r_load, p_drain, p_driver, p_crowbar), 4)}
 
 
 def predictions(kit, record, tables, split_share=None):

@@ -35,10 +35,11 @@ def _long_enough(kit, tables, leak_points, kind, width, drawn=None):
     drawn = drawn or kit.lmin
     lengths = sorted(length for length in {float(key.split("_")[1]) for key in next(iter(tables.values()))["leak"]} if length >= drawn)
     for length in lengths:
-        wide = width * length / drawn
-        worst = max(predict.leak(tables[point.name], kind, length, tables[point.name]["vdd"]) * wide for point in leak_points)
+        device = _device(kit, width * length / drawn, length)
+        finger = device["w"] / device["ng"]
+        worst = max(predict.leak(tables[point.name], kind, length, tables[point.name]["vdd"], finger) * device["w"] for point in leak_points)
         if worst <= kit.lone_leak_na * 1e-9:
-            return _device(kit, wide, length)
+            return device
     raise SizingError(f"no length in the leakage table keeps a {width:.1f} um {kind}mos within {kit.lone_leak_na} nA")
 
 
