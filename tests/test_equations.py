@@ -37,6 +37,13 @@ def test_trapezoid_against_fourier_series(rise_ps):
     assert equations.fundamental(VDD, R, 0.0, FC, rise_ps * 1e-12) == pytest.approx(expected, rel=2e-3)
 
 
+@pytest.mark.parametrize("rise_ps", [30, 60, 100])
+def test_edges_cost_power_as_the_square_of_the_edge_factor(rise_ps):
+    ratio = fourier_peak(trapezoid(rise_ps * 1e-12 * FC)) / (2 * VDD / math.pi)
+    assert equations.edge_factor(FC, rise_ps * 1e-12) == pytest.approx(ratio, rel=2e-3)
+    assert equations.pout_ratio(VDD, R, 0.0, FC, rise_ps * 1e-12) == pytest.approx(ratio ** 2, rel=4e-3)
+
+
 def test_on_resistance_divides_the_fundamental():
     assert equations.fundamental(VDD, R, 8.0) == pytest.approx(2 * VDD / math.pi * 77.5 / 85.5)
     assert equations.pout_ratio(VDD, R, 8.0) == pytest.approx((77.5 / 85.5) ** 2)
@@ -54,6 +61,8 @@ def test_on_resistance_for_inverts_pout_ratio():
 def test_switching_power_is_c_v_squared_f():
     assert equations.switching_power([100e-15 * VDD], VDD, FC) == pytest.approx(100e-15 * VDD ** 2 * FC)
     assert equations.switching_power([100e-15 * VDD], VDD, FC) * 1e3 == pytest.approx(0.54)
+    assert equations.switching_power([100e-15 * VDD, 20e-15 * VDD, 5e-15], VDD, FC) == \
+        pytest.approx((120e-15 * VDD + 5e-15) * VDD * FC)
 
 
 def test_drain_efficiency_by_hand():
@@ -68,6 +77,15 @@ def test_off_state_solve_in_both_senses(ratio):
     down = lambda v: 1e-9 * math.exp(v / slope)
     expected = (VDD + slope * math.log(ratio)) / 2
     assert equations.solve_off(VDD, up, down) == pytest.approx(expected, abs=1e-6)
+
+
+def test_recharge_time_of_an_rc():
+    # 1 pF charged through 100 kohm from VDD: RC ln(VDD / (VDD - v)) to v
+    current = lambda v: (VDD - v) / 100e3
+    assert equations.recharge_time(1e-12, current, 0.0, 0.4 * VDD) == pytest.approx(100e3 * 1e-12 * math.log(1 / 0.6), rel=1e-4)
+    assert equations.recharge_time(1e-12, lambda v: 1e-9, 0.3, 0.9) == pytest.approx(1e-12 * 0.6 / 1e-9)
+    with pytest.raises(equations.SolveError):
+        equations.recharge_time(1e-12, current, 0.0, 1.2 * VDD)
 
 
 def test_off_state_solve_refuses_branches_that_do_not_cross():
