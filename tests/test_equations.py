@@ -105,3 +105,36 @@ def test_interpolate_refuses_a_garbled_table():
         equations.interpolate([], [], 0.1)
     with pytest.raises(equations.SolveError):
         equations.interpolate([0.0, 0.1], [1.0], 0.05)
+
+
+def test_short_circuit_power_is_its_share_of_switching_power():
+    assert equations.short_circuit_power(4e-3, 0.15) == pytest.approx(0.6e-3)
+    assert equations.short_circuit_power(4e-3, 0.0) == 0.0
+    for share in (-0.01, float("nan"), float("inf")):
+        with pytest.raises(equations.SolveError):
+            equations.short_circuit_power(4e-3, share)
+
+
+GUARDS = [(-20.0, 8e-15), (0.0, 1e-15), (20.0, 0.0), (40.0, 0.0)]
+
+
+def test_crowbar_charge_against_guard_time():
+    assert equations.crowbar_charge(GUARDS, -20.0) == pytest.approx(8e-15)
+    assert 1e-15 < equations.crowbar_charge(GUARDS, -10.0) < 8e-15
+    # the charge falls as the guard grows, and holds beyond the table's last guard
+    assert equations.crowbar_charge(GUARDS, 10.0) < equations.crowbar_charge(GUARDS, -10.0)
+    assert equations.crowbar_charge(GUARDS, 100.0) == 0.0
+
+
+@pytest.mark.parametrize("guards, guard", [(GUARDS, -20.1), (GUARDS[:1], 0.0)])
+def test_crowbar_charge_refuses_what_the_table_cannot_tell(guards, guard):
+    with pytest.raises(equations.SolveError):
+        equations.crowbar_charge(guards, guard)
+
+
+def test_drain_efficiency_counts_short_circuit_once_and_crowbar_apart():
+    # 4 mW out, 8 ohm in 77.5 ohm, 1 mW drain loss, 0.5 mW crowbar, 3 mW driver of which 0.4 mW short circuit
+    p_driver = 2.6e-3 + equations.short_circuit_power(2.6e-3, 0.4 / 2.6)
+    by_hand = 4 / (4 * 85.5 / 77.5 + 1 + 0.5 + 3)
+    assert equations.drain_efficiency(4e-3, 8.0, 77.5, 1e-3, p_driver, 0.5e-3) == pytest.approx(by_hand)
+    assert equations.drain_efficiency(4e-3, 8.0, 77.5, 1e-3, p_driver, 0.0) > by_hand

@@ -19,7 +19,7 @@ C_LOAD = 40e-15
 
 # off stack, widths in um, as wide as the cell's pair so that its leakage competes with the keeper
 STACK = {"n": 100.0, "p": 400.0}
-# leakage per um changes with the finger width, so every finger is 5 um wide as in the tables
+# every finger is 5 um wide, as in the cell's pair
 FINGER = 5.0
 KEEPER_SHAPE = {"w": 0.5, "l": 0.5, "ng": 1}
 
