@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``sicdsize size --kit K`` sizes ``classd_unit`` from the first equation set and writes ``designs/K/classd_unit.toml``. The record names every device with its total width ``w`` and length ``l`` in microns and its number of fingers ``ng``, and holds the targets it was sized for, the RMS currents for the layout and the figures the equations predict at every evaluation point. The netlist writer and the layout generator read the record through ``sicdsize/topology.py``, which holds the cell's devices and nets in one place.
+``sicdsize size --kit K`` sizes ``classd_unit`` from the equations below and writes ``designs/K/classd_unit.toml``. The record names every device with its total width ``w`` and length ``l`` in microns and its number of fingers ``ng``, and holds the targets it was sized for, the RMS currents for the layout and the figures the equations predict at every evaluation point. The netlist writer and the layout generator read the record through ``sicdsize/topology.py``, which holds the cell's devices and nets in one place.
 
 Evaluation points
 -----------------
@@ -21,11 +21,15 @@ Device tables
    * - on-resistance per width, both flavours
      - operating point, drain at 50 mV, gate at the point's supply
    * - switched gate charge per width
-     - a 50 ps gate ramp with the drain ramping the other way, so that the Miller charge is counted
+     - between two operating points of a switching stage, gate and drain at opposite rails, so that the Miller charge is counted
    * - drain charge per width
-     - a 50 ps drain ramp with the device off
+     - between two operating points with the device off and the drain at either rail
    * - drain leakage per width against drain voltage
-     - a sweep from 0 to the supply with the gate at its off rail, at L 0.13, 0.18, 0.25 and 0.5 um
+     - a sweep from 0 to the supply with the gate at its off rail, at L 0.13, 0.18, 0.25 and 0.5 um and finger widths from 0.15 to 5 um
+   * - short-circuit share, delay factor and stack factor
+     - a chain stage on its own supply between stages of the chain's taper, with two copies that pull through a stack of two devices
+   * - crowbar charge of the output pair against guard time
+     - a slice of the pair (MN 10 um, MP 35 um) driven by gate ramps of the target edge, for guards from -40 to 80 ps
    * - gate current per area
      - operating point of an on device at the point's supply
    * - keeper diode current against voltage
@@ -33,6 +37,11 @@ Device tables
    * - saturation current of the weak pull-up
      - operating point at half supply, minimum width, L from 0.5 to 6 um
 
+A charge is the integral of a terminal's current along a path between its two operating points. PSP's charges are functions of the terminal voltages, so the path does not change the result, and it is chosen to move a drain only while its device is off and a gate only while the drain sits on the source, so that no channel current is integrated. The run fails when the current after the second point still carries more than 1% of the charge.
+
+The drain charge is taken with the gate held off. In a chain the input of a stage has switched before its output moves, so the charge of the gate-drain overlap is drawn from the driving stage's supply and is already in the gate charge of the stage it drives. The drain charge with the gate moving the other way is kept in the table as ``qdm``. On the pa condition at tt the final stages draw 3.79 mW from a supply of their own and the chain 2.10 mW, against 3.87 mW and 2.14 mW from the charges with the gate held off, and the drain charge with the gate moving is 2.2 times larger.
+
+The short-circuit share is the stage's supply charge over the switched charge that the tables give for its node, less one, so it also takes what the charge tables miss for a chain stage. It is 0.15 at tt, 0.18 at fast_cold and near zero at slow_hot. The delay factor is the stage's delay over its linear-region resistance times its node's charge over the supply (3.7 for a falling and 2.2 for a rising output at tt), and the stack factor is the delay of the copy with a stack of two devices over the stage's own (1.3 on the n side and 1.6 on the p side).
 Equations
 ---------
 
@@ -46,17 +55,21 @@ Equations
    * - output power
      - V1 = (2 VDD / pi) sinc(fc t_r) R / (R + R_on), P_out = V1^2 / (2 R)
    * - driver power
-     - P_drv = fc VDD sum(Q), over every node that the chain switches: gate charge, the driver's drain charge and the wiring allowance
+     - P_drv = (1 + k_sc) fc VDD sum(Q), over every node that the chain switches: gate charge, the driver's drain charge and the wiring allowance, with k_sc the short-circuit share
    * - drain loss
      - P_D = (C_D + C_wire,OUT) VDD^2 fc
+   * - guard times
+     - each final stage's delay is t = k_d R C, with k_d the delay factor, R its linear-region resistance (a stack takes the stack factor times the mean of its two) and C its node's charge over the supply; the guard of OUT's rising edge is GP's fall less GN's fall, that of its falling edge GN's rise less GP's rise
+   * - crowbar of the output pair
+     - P_cb = fc VDD W_N (Q_cb(t_g,rise) + Q_cb(t_g,fall)) / 2, from the crowbar table
    * - drain efficiency
-     - P_out / (P_out (1 + R_on / R) + P_D + P_drv)
+     - P_out / (P_out (1 + R_on / R) + P_D + P_cb + P_drv); the short-circuit power is part of P_drv and counted once
    * - off state
-     - OUT solves I_MP(VDD - V) + I_BP(VDD - V) = I_MN(V) + I_BN(V); the supply current adds the parked driver
+     - OUT solves I_MP(VDD - V) + I_BP(VDD - V) = I_MN(V) + I_BN(V), with the keeper halves from the diode table and each power device's leakage at its length and finger width; the supply current adds the parked driver's devices at their own lengths and finger widths, a device off alone at the full supply, one in a stack at half, and the gate current of every device that is on
    * - recovery after a disable
      - t = sum of C dV / (I_MP(VDD - V) + I_BP(VDD - V) - I_MN(V) - I_BN(V)) from V = 0 to the lower split limit, with C the load's series capacitor, the drain charge of MP and MN over the supply and the wiring allowance on OUT
 
-The first set has no short-circuit term in the driver power and no crowbar term for the output pair.
+The predictions of a record are one function of the record and the tables (``sicdsize/predict.py``), which the sizing, the agreement report and the tests call alike. A prediction for the schematic netlist leaves the wiring allowance out.
 
 Procedure
 ---------

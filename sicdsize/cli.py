@@ -32,7 +32,7 @@ def cmd_size(kit, args):
     tables = characterise.characterise(kit, say=_say)
     found = sizing.size(kit, tables, say=_say)
     target = Path(args.output) if args.output else kit.record
-    record.write(target, found, "first equation set")
+    record.write(target, found, "equation set")
     devices = found["devices"]
     _say(f"wrote {target}: MN {devices['MN']['w']} um, MP {devices['MP']['w']} um, "
          f"{found['targets']['chain_stages']} chain stages, IN {found['targets']['in_ff']} fF")

@@ -1,4 +1,4 @@
-"""The first equation set: on-resistance, driver power, output power and the off-state solve."""
+"""The equation set: on-resistance, output power, driver power, the loss terms, the off-state solve and recharge time."""
 
 import bisect
 import math

@@ -29,7 +29,7 @@ class Kit:
     venv: str
     hdl21_package: str
     osdi: tuple = ()
-    # design targets of the first equation set
+    # design targets of the equation set
     pout_target: float = 0.78
     edge_ps: float = 50.0
     final_fanout: float = 4.9

@@ -1,4 +1,4 @@
-"""Initial sizing of classd_unit from the first equation set."""
+"""Initial sizing of classd_unit from the equation set."""
 
 import math
 
