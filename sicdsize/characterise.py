@@ -20,6 +20,8 @@ RAMP = 50e-12
 STAGE_UM = 1.0
 GUARDS_PS = (-40, -20, -10, 0, 10, 20, 40, 80)
 OPEN_GUARD_PS = 150
+# a share this far below zero is a failed fit, not a measurement
+SHORT_FLOOR = 0.05
 
 
 SETTLE = 4
@@ -181,7 +183,12 @@ def _tables(kit, point, run):
     crowbar = {}
     for guard in GUARDS_PS:
         extra = abs(values[f"i_cb{_guard_tag(guard)}"]) - abs(values[f"i_cb{_guard_tag(OPEN_GUARD_PS)}"])
-        crowbar[f"{guard}"] = max(extra, 0.0) / fc / WIDTH
+        crowbar[f"{guard}"] = extra / fc / WIDTH
+    if not (math.isfinite(short) and short > -SHORT_FLOOR):
+        raise runner.RunError(f"{run.name}: the chain stage drew {short:+.1%} against the charge of its node, so no "
+                              f"short-circuit share can be fitted; see {run.log}")
+    if not crowbar[f"{GUARDS_PS[0]}"] > max(crowbar.values()) / 2 > 0:
+        raise runner.RunError(f"{run.name}: the pair slice shows no crowbar at a guard of {GUARDS_PS[0]} ps; see {run.log}")
     return {
         "point": point.name, "vdd": vdd, "volts": volts,
         "ron_n": values["ron_n"], "ron_p": values["ron_p"],

@@ -47,7 +47,7 @@ def switching_power(charges, vdd, fc):
 
 def short_circuit_power(p_switch, share):
     """The driver's short-circuit power, as the fitted share of its switching power."""
-    if not (math.isfinite(share) and share >= 0):
+    if not (math.isfinite(share) and share > -0.05):
         raise SolveError(f"a short-circuit share of {share} is not a fitted share")
     return p_switch * share
 

@@ -36,13 +36,12 @@ def _at_finger(by_finger, finger, volts, table):
     return equations.interpolate([math.log(known) for known in fingers], at, math.log(finger))
 
 
-def leak(table, kind, length, volts, finger=None):
-    """Drain leakage per um of an off device of this length and finger width with volts across it. Lengths between
-    those of the table are interpolated in the logarithm of the current; the widest finger stands in for none given."""
+def leak(table, kind, length, volts, finger):
+    """Drain leakage per um of an off device of this length and finger width with volts across it. Lengths and
+    finger widths between those of the table are interpolated in the logarithm of the current."""
     lengths = sorted(float(key.split("_")[1]) for key in table["leak"] if key.startswith(kind + "_"))
     if not lengths or not lengths[0] - 1e-9 <= length <= lengths[-1] + 1e-9:
         raise equations.SolveError(f"no {kind}mos leakage for a length of {length:g} um; the table holds {lengths}")
-    finger = finger or max(float(key) for key in table["leak"][f"{kind}_{lengths[0]:g}"])
     at = [_at_finger(table["leak"][f"{kind}_{known:g}"], finger, volts, table) for known in lengths]
     return equations.interpolate(lengths, at, length)
 

@@ -54,3 +54,22 @@ def test_missing_figure_fails():
         del done.values["i_stage"]
     with pytest.raises(KeyError):
         characterise._tables(KIT, TT, run(lose))
+
+
+def test_share_below_the_floor_fails():
+    def cheap(done):
+        done.values["i_stage"] *= 0.9
+    characterise._tables(KIT, TT, run(cheap))
+
+    def cheaper(done):
+        done.values["i_stage"] *= 0.8
+    with pytest.raises(runner.RunError, match="short-circuit share"):
+        characterise._tables(KIT, TT, run(cheaper))
+
+
+def test_pair_slice_without_crowbar_fails():
+    def flat(done):
+        for guard in characterise.GUARDS_PS:
+            done.values[f"i_cb{characterise._guard_tag(guard)}"] = done.values[f"i_cb{characterise.OPEN_GUARD_PS}"]
+    with pytest.raises(runner.RunError, match="no crowbar"):
+        characterise._tables(KIT, TT, run(flat))

@@ -110,12 +110,13 @@ def test_interpolate_refuses_a_garbled_table():
 def test_short_circuit_power_is_its_share_of_switching_power():
     assert equations.short_circuit_power(4e-3, 0.15) == pytest.approx(0.6e-3)
     assert equations.short_circuit_power(4e-3, 0.0) == 0.0
-    for share in (-0.01, float("nan"), float("inf")):
+    assert equations.short_circuit_power(4e-3, -0.04) == pytest.approx(-0.16e-3)
+    for share in (-0.06, float("nan"), float("inf")):
         with pytest.raises(equations.SolveError):
             equations.short_circuit_power(4e-3, share)
 
 
-GUARDS = [(-20.0, 8e-15), (0.0, 1e-15), (20.0, 0.0), (40.0, 0.0)]
+GUARDS = [(-20.0, 8e-15), (0.0, 1e-15), (20.0, 0.2e-15), (40.0, 0.1e-15)]
 
 
 def test_crowbar_charge_against_guard_time():
@@ -123,7 +124,7 @@ def test_crowbar_charge_against_guard_time():
     assert 1e-15 < equations.crowbar_charge(GUARDS, -10.0) < 8e-15
     # the charge falls as the guard grows, and holds beyond the table's last guard
     assert equations.crowbar_charge(GUARDS, 10.0) < equations.crowbar_charge(GUARDS, -10.0)
-    assert equations.crowbar_charge(GUARDS, 100.0) == 0.0
+    assert equations.crowbar_charge(GUARDS, 100.0) == pytest.approx(0.1e-15)
 
 
 @pytest.mark.parametrize("guards, guard", [(GUARDS, -20.1), (GUARDS[:1], 0.0)])

@@ -92,10 +92,10 @@ def test_off_stack_against_operating_point(tmp_path, name, count):
         return equations.keeper_half(table["volts"], diode, count, v) if count else 0.0
 
     def up(v):
-        return predict.leak(table, "p", LENGTH, v) * STACK["p"] + keeper(v)
+        return predict.leak(table, "p", LENGTH, v, FINGER) * STACK["p"] + keeper(v)
 
     def down(v):
-        return predict.leak(table, "n", LENGTH, v) * STACK["n"] + keeper(v)
+        return predict.leak(table, "n", LENGTH, v, FINGER) * STACK["n"] + keeper(v)
 
     out = equations.solve_off(vdd, up, down)
     assert run.values["out_v"] == pytest.approx(out, abs=0.02 * vdd)

@@ -29,8 +29,8 @@ def test_leak_between_lengths_and_fingers_lies_between():
     assert 2e-12 < predict.leak(table(), "n", 0.13, 1.5, 1.0) < 4e-12
 
 
-def test_leak_of_the_widest_finger_when_none_is_given():
-    assert predict.leak(table(), "n", 0.13, 1.5) == predict.leak(table(), "n", 0.13, 1.5, 5.0)
+def test_leak_of_a_narrow_finger_is_its_own():
+    assert predict.leak(table(), "n", 0.13, 1.5, 0.15) == pytest.approx(0.5 * predict.leak(table(), "n", 0.13, 1.5, 5.0))
 
 
 @pytest.mark.parametrize("length", [0.12, 0.19])
