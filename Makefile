@@ -4,7 +4,8 @@ PYTHON ?= python3
 TOOL := .venvs/tool/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup size build views run signoff unit test clean $(addprefix build-,$(KITS)) $(addprefix signoff-,$(KITS))
+.PHONY: all setup size build views run signoff unit report test clean $(addprefix build-,$(KITS)) $(addprefix signoff-,$(KITS)) \
+  $(addprefix report-,$(KITS))
 
 all: build
 
@@ -57,8 +58,16 @@ run: size
 unit: setup
 	$(TOOL) -m pytest -q tests
 
+# predictions of the committed record against ngspice runs of the schematic just built from it; this copy stays under
+# build/, and doc/agreement_KIT.md is written by the same command without --output
+report: $(addprefix report-,$(KITS))
+
+$(addprefix report-,$(KITS)): report-%: build-%
+	$(TOOL) -m sicdsize report --kit $* --output build/$*/agreement_$*.md
+	@echo; cat build/$*/agreement_$*.md
+
 test:
-	@set -e; for step in setup build unit signoff; do \
+	@set -e; for step in setup build unit report signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || { echo "step $$step failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "step $$step: $$(( $$(date +%s) - start )) s"; \

@@ -21,7 +21,7 @@ This table holds every finding against the plan of the class-D unit cell and its
      - The off-state equation could not predict leakage: keeper current from off-device tables about 2000 times low, gate current absent, and on SKY130 a binned model library that signoff does not use.
      - high
      - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). On SG13G2 the off-state solve gives 162 nA and a split of 0.532 at fast_cold temp=27, where ngspice gives 150 nA and 0.532 on the schematic (``doc/offstate_sg13g2.md``).
-     - ``tests/test_predictions.py`` at tt and fast_cold temp=27; ``tests/test_kits.py`` for the model sections. The agreement report at every evaluation point is not built yet (``sicdsize:tool:agreement_sg13g2``).
+     - ``tests/test_predictions.py`` at tt and fast_cold temp=27; ``tests/test_kits.py`` for the model sections; the agreement report (``sicdsize report``, which ``make test`` runs; ``doc/agreement_sg13g2.md``) at all 35 points of the off rows.
    * - R3
      - The refinement never saw the binding leakage point: leak_off is judged at 27 °C at every corner, so at ff, 1.65 V, 27 °C, which none of the five corners is.
      - high
@@ -51,7 +51,7 @@ This table holds every finding against the plan of the class-D unit cell and its
      - Driver power measured with the drains at DC misses the Miller charge, 27% at slow_hot.
      - low
      - The gate charge per width is taken with the drain moving opposite the gate.
-     - ``tests/test_predictions.py``: predicted driver power against a pa-condition run with the driver on its own supply, at tt.
+     - ``tests/test_report.py``: predicted driver power against a pa-condition run with the driver on its own supply (``benches/report/pdrv.sp``), at tt; the agreement report at the five points of the pa rows.
    * - R9
      - CI time holds only with a bounded step: a finger-level pa run took 21 s at a 4 ps step and 63 s at 1 ps.
      - medium

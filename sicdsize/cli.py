@@ -8,10 +8,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, equations, kits, offstate, points, record, runner, sizing
+from . import agreement, characterise, equations, kits, offstate, points, record, report, runner, sizing
 
 EXPECTED = (kits.KitError, points.PointsError, record.RecordError, runner.RunError, sizing.SizingError, offstate.TableError,
-            equations.SolveError)
+            equations.SolveError, report.ReportError, agreement.AgreementError)
 
 
 class ToolError(RuntimeError):
@@ -83,14 +83,21 @@ def cmd_offstate(kit, args):
     _say(f"wrote {offstate.write(kit).relative_to(kits.ROOT)}")
 
 
-COMMANDS = {"characterise": cmd_characterise, "size": cmd_size, "build": cmd_build, "offstate": cmd_offstate}
+def cmd_report(kit, args):
+    started = time.monotonic()
+    path = report.report(kit, args.output, say=_say)
+    _say(f"report: {report.shown(path)} ({time.monotonic() - started:.0f} s)")
+
+
+COMMANDS = {"characterise": cmd_characterise, "size": cmd_size, "build": cmd_build, "offstate": cmd_offstate, "report": cmd_report}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sicdsize", description="Sizes the power-gated class-D unit cell and its driver.")
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("--kit", required=True, help=f"one of: {', '.join(sorted(kits.KITS))}")
-    parser.add_argument("--output", help="size: write the record here in place of designs/KIT/classd_unit.toml")
+    parser.add_argument("--output", help="size: write the record here in place of designs/KIT/classd_unit.toml; "
+                        "report: write the report here in place of doc/agreement_KIT.md")
     args = parser.parse_args(argv)
     try:
         kit = kits.kit(args.kit)

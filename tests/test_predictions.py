@@ -1,4 +1,5 @@
-"""The sizing record's predictions against a second simulation at the typical point."""
+"""The sizing record's off-state and recovery predictions against a second simulation. On-resistance and driver power
+are held to the report's decks in tests/test_report.py."""
 
 import math
 import os
@@ -27,17 +28,6 @@ def simulate(tmp_path, name, corner="tt"):
     deck = "\n".join([title, *KIT.model_lines(point.process), f".temp {point.temp}", f".param vdd={point.vdd}", params + body])
     run = runner.run_all(KIT, [runner.Run(name, deck)], tmp_path)[0]
     return run.values, record.load(KIT.record)["predicted"][corner]
-
-
-def test_on_resistance(tmp_path):
-    values, predicted = simulate(tmp_path, "ron.sp")
-    measured = (values["ron_n"] + values["ron_p"]) / 2
-    assert measured == pytest.approx(predicted["ron_ohm"], rel=0.25)
-
-
-def test_driver_power(tmp_path):
-    values, predicted = simulate(tmp_path, "pdrv.sp")
-    assert values["pdrv_mw"] == pytest.approx(predicted["pdrv_mw"], rel=0.25)
 
 
 @pytest.mark.parametrize("corner", ["tt", "fast_cold temp=27"])

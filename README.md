@@ -10,11 +10,12 @@ The tool derives device tables from ngspice runs at every condition of the speci
 
 ## Use
 
-Both commands start from a fresh clone and do their own set-up, including the virtual environments in `.venvs/`.
+These commands start from a fresh clone and do their own set-up, including the virtual environments in `.venvs/`.
 
 ```
 make run            # size, build and sign off the SG13G2 cell (KIT=sg13g2 is the default)
-make test           # build every kit, run the unit tests and every sign-off run
+make report         # build every kit and compare its record's predictions with ngspice runs of the schematic
+make test           # build every kit, run the unit tests, the agreement report and every sign-off run
 ```
 
 | Command | Time on two cores | Run that measured it |
@@ -24,7 +25,7 @@ make test           # build every kit, run the unit tests and every sign-off run
 
 The two runs were made at the same time, each held to two cores of its own with `taskset`. Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
 
-The individual steps are `make build`, `make signoff` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well.
+The individual steps are `make build`, `make report`, `make signoff` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build|report --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well.
 
 ## Results
 
@@ -36,8 +37,12 @@ The individual steps are `make build`, `make signoff` and the tool itself, which
 | verdict of every check, with its figures | `build/signoff/classd_sg13g2/report.json` |
 | specification table | `build/signoff/classd_sg13g2/spec/table.md`, and every value at every point in `spec/values.csv` |
 | decks and logs of each run | `build/signoff/classd_sg13g2/` |
+| agreement of the predictions with ngspice | `doc/agreement_sg13g2.md` (committed) from `.venvs/tool/bin/python -m sicdsize report --kit sg13g2`; `build/sg13g2/agreement_sg13g2.md` from `make report` and `make test` |
+| runs of the agreement report | `build/sg13g2/report/runs/` (R_on and driver power), `build/signoff/classd_sg13g2.sim.off/spec/off/` (off bench) |
 
 The specification table has one line for each row of the specification: the row's description, its limit, the worst value over the corners and mismatch samples with the point where it was found, the least and greatest values, and a status of `met`, `missed`, `met (stretch)` or `missed (stretch)`. A stretch row gates nothing, so a missed stretch row shows in the table and in a `note:` under the spec check while the verdict can still be `SIGNOFF PASS`. A failure under a row of `signoff/pending` gives `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+
+`sicdsize report --kit sg13g2` (`--output PATH` writes the report elsewhere) holds the committed record's predictions of the on-resistance of MN and of MP, the driver power and the off-state supply current against ngspice runs of the schematic netlist at every evaluation point: its own decks in `benches/report/` at the five points of the pa rows, and the off bench through `signoff sim` at the 35 points of the off rows, mismatch samples included. The schematic has no wiring, so the predictions are taken with the kit's wiring allowance set to zero. The report has a table for each quantity with the error (predicted - measured) / measured at each point, the largest error of each, and the misses, the pairs further apart than 25%. It names the commit that made it, with a note when the work tree had uncommitted changes. The command prints the three largest errors and the report's path. A miss does not change its exit status; a missing netlist or record, a run that fails or prints no figure, and a figure that is not finite and positive end it with one line `sicdsize: ...` and exit 2.
 
 ## Requirements
 
@@ -53,7 +58,7 @@ The specification table has one line for each row of the specification: the row'
 | `sicdsize/` | kits, evaluation points, batch runner, characterisation, equations, sizing, generators |
 | `designs/<kit>/classd_unit.toml` | sizing records, written by `sicdsize size` |
 | `layout/<kit>/` | layout generators |
-| `benches/` | ngspice testbenches and their post scripts |
+| `benches/` | ngspice testbenches and their post scripts; the agreement report's decks in `benches/report/` |
 | `signoff/` | sign-off configurations, the locked specification and the open items |
 | `doc/` | reference manual, design review and reports |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
