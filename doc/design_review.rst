@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3) and from the burst stimuli tried on the signed-off cell (B1 and B2). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
+This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3), from the burst stimuli tried on the signed-off cell (B1 and B2), and from the review of the equation set as built (A1 to A11). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - R2
      - The off-state equation could not predict leakage: keeper current from off-device tables about 2000 times low, gate current absent, and on SKY130 a binned model library that signoff does not use.
      - high
-     - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). On SG13G2 the off-state solve gives 162 nA and a split of 0.532 at fast_cold temp=27, where ngspice gives 150 nA and 0.532 on the schematic (``doc/offstate_sg13g2.md``).
-     - ``tests/test_predictions.py`` at tt and fast_cold temp=27; ``tests/test_kits.py`` for the model sections; the agreement report (``sicdsize report``, which ``make test`` runs; ``doc/agreement_sg13g2.md``) at all 35 points of the off rows.
+     - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, the drain leakage is tabled at every length the sizing can pick and at finger widths from 0.15 to 5 um, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). The off-state solve takes each device's leakage at its own length and finger width. The agreement report made at commit 1732251 puts it within 25% of the off bench at all 35 points of the off rows: the largest error is +22.9% (tt sample 11, 22.0 against 17.9 nA), and at fast_cold temp=27 it gives 162 nA against 150 nA. The prediction is high at every point.
+     - ``tests/test_predictions.py`` at tt and fast_cold temp=27; ``tests/test_handcalc.py``, the solve against an ngspice operating point of a stack with and without the keeper; ``tests/test_kits.py`` for the model sections; the agreement report (``sicdsize report``, which ``make test`` runs; ``doc/agreement_sg13g2.md``) at all 35 points of the off rows.
    * - R3
      - The refinement never saw the binding leakage point: leak_off is judged at 27 °C at every corner, so at ff, 1.65 V, 27 °C, which none of the five corners is.
      - high
@@ -45,13 +45,13 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - R7
      - Short-circuit power was counted twice in the efficiency equation.
      - low
-     - The first equation set has driver power as CV^2 f alone, with no short-circuit term, so nothing is counted twice. The separate short-circuit and crowbar terms are not built yet (``sicdsize:tool:equations``).
-     - ``tests/test_equations.py`` holds the efficiency equation to a hand calculation.
+     - The driver's short-circuit power is a fitted share of its switching power and is part of P_drv. The output pair's crowbar P_cb is its own term, from a table of a pair slice against guard time, and the efficiency's denominator adds P_out (1 + R_on / R), P_D, P_cb and P_drv once each. The short-circuit share makes the driver power 14% to 17% high at every corner but slow_hot (A2), and the crowbar term is low (A3).
+     - ``tests/test_equations.py``: the efficiency with both terms against a hand calculation, the share and the crowbar table; the agreement report on driver power; ``tests/test_pa_terms.py``, the output stage's loss at tt against the pa condition.
    * - R8
      - Driver power measured with the drains at DC misses the Miller charge, 27% at slow_hot.
      - low
-     - The gate charge per width is taken with the drain moving opposite the gate.
-     - ``tests/test_report.py``: predicted driver power against a pa-condition run with the driver on its own supply (``benches/report/pdrv.sp``), at tt; the agreement report at the five points of the pa rows.
+     - The gate charge per width is taken between two operating points with the drain moving opposite the gate, so it holds the Miller charge. The drain charge is taken with the gate held off, because in the chain the driving stage pays the Miller charge (``doc/sizing.rst``); that is right for the driver's nodes and not for OUT (A1).
+     - ``tests/test_report.py``: the schematic prediction of driver power against a pa-condition run with the driver on its own supply (``benches/report/pdrv.sp``) at tt; the agreement report at the five points of the pa rows, where the largest error is +17.0% at sf (report made at commit 1732251).
    * - R9
      - CI time holds only with a bounded step: a finger-level pa run took 21 s at a 4 ps step and 63 s at 1 ps.
      - medium
@@ -111,7 +111,7 @@ Gating XFP with ENLB in place of EN changes the architecture, so the change had 
      - The late-disable delay was recorded as its 2 ns target, while EN to ENL measured 3.34 ns at tt and 5.0 ns at slow_hot.
      - low
      - The record now gives the target and the equation's prediction apart, and the weak pull-up's length is interpolated in its current table. The prediction leaves out the delay of XE2 and XE3 and the falling current of the weak pull-up, so it reads low.
-     - Wake bench, disable_overshoot; the delay's agreement check comes with the agreement report (``sicdsize:tool:agreement_sg13g2``).
+     - Wake bench, disable_overshoot. No test compares the recorded delay with a simulation: the agreement report covers on-resistance, driver power and leakage only, so this prediction stays unchecked.
    * - F4
      - The plan's leakage rules are not all met, though leak_off is: at ff, 1.65 V, 27 °C, on the sizing of the time of the review, MP leaks 60 nA against its 20 nA share, the gate current of on devices is about 34 nA against 30, and XD3_P of the chain leaks 14 nA holding the full supply alone.
      - low
@@ -204,3 +204,74 @@ The synchroniser as built, with the buffer on ENC, the stronger set and reset pa
      - low
      - Corrected with T4 and with the extracted wake figures.
      - This page and ``doc/bursts.rst``.
+
+Review of the equation set
+--------------------------
+
+The characterisation, the equations and the predictions of issue 3 had a separate review by a fresh reviewer, who ran schematic decks on SG13G2 at the five power corners against the device tables of the branch at commit 52cd4c7 and read the changed code and tests. It did not run the characterisation, the sizing, signoff or any extracted netlist. The fixes below are in commit dd689ca; the cell itself did not change, because the re-sizing gives the same devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - A1
+     - The drain charge with the gate held off is wrong at OUT, where the gate of the device turning on still moves while OUT moves and OUT floats during a positive guard. With the load removed, the output stage draws 1.589 mW at tt against 1.135 mW of P_D and P_cb; the pair slice at its 150 ps reference draws 1.35 times the gate-off drain charge.
+     - medium
+     - Not fixed. OUT's switched charge would come from the pair slice's own supply charge in place of C_D VDD^2 fc. In the pa condition the output stage's loss beyond P_out is predicted 13% low at tt.
+     - ``tests/test_pa_terms.py``: the output stage's loss at tt within 25% of the pa condition (1.52 against 1.75 mW).
+   * - A2
+     - The short-circuit share makes the driver power 14% to 17% high at tt, fast_cold, sf and fs, while the charge tables alone are within 4% of the driver on its own supply at every corner. The share is fitted on a FO4 inverter fed by a like stage and applied to every driver node, most of whose charge sits on GP and GN.
+     - medium
+     - Not fixed. A fit on the final stages and the chain apart, in the pa condition, is the suggested fix. The driver power stays within the 25% of the agreement report (largest +17.0% at sf, report made at commit 1732251).
+     - The agreement report on driver power.
+   * - A3
+     - The crowbar table does not describe the cell's edges: the two edges of the pair differ (2.13 against 1.11 fC/um at -10 ps), the cell's gate edges take 34 to 89 ps against the table's 50 ps ramps, and the 150 ps reference lets OUT float to 1.87 V and -0.41 V, so the table reads below zero at 10 and 20 ps. The slice gives 0.18 to 0.39 mW at tt against the predicted P_cb of 0.05 mW.
+     - medium
+     - Not fixed. Negative values are kept rather than clamped, so the record shows P_cb below zero at slow_hot (-0.008 mW). Each edge tabled apart with the final stages' predicted ramps, and no subtraction of a floating reference, is the suggested fix.
+     - ``tests/test_pa_terms.py``, through the output stage's loss.
+   * - A4
+     - The guard-time equation predicts the rising guard 2 to 12 ps long and the falling guard with the wrong sign at tt, fast_cold and fs. Its test ran at tt only and passed with the falling guard reversed.
+     - medium
+     - The test runs at the five power corners, 10 ps on the rising guard and 5 ps on the falling one. It lists two misses, the rising guard at slow_hot (31.5 against 19.8 ps) and the falling guard at fs (1.9 against -3.3 ps). The falling guard lies within a few ps of zero, so its sense is not tested. Fitting the delay and stack factors on the final stages themselves is the suggested fix.
+     - ``tests/test_pa_terms.py::test_guard_times``, with the two misses marked as expected failures.
+   * - A5
+     - The test named for R8 compared the record's driver power, which carries the wiring allowance, with the schematic, and passed because the tolerance was taken on the prediction.
+     - medium
+     - Replaced by the agreement report's comparison of the schematic prediction with the tolerance on the measurement.
+     - ``tests/test_report.py``; the agreement report.
+   * - A6
+     - The settling check of a charge sees only DC current after the second operating point, so a path that carries channel current would pass it; the paths as built carry none.
+     - low
+     - Not fixed. A second conduction-free path in the reverse order, with agreement within 1%, is the suggested check.
+     - None.
+   * - A7
+     - Negative crowbar values were clamped to zero and neither the crowbar nor the short-circuit share was checked, so a failed fit would pass silently.
+     - low
+     - The characterisation stops when the share lies below -0.05 or the slice shows no crowbar at -40 ps, and negative values are kept.
+     - ``tests/test_characterise.py``: a share just inside and one past the floor, and a slice without crowbar.
+   * - A8
+     - The leakage fell back to the widest finger when no finger width was given, up to twice off for narrow fingers.
+     - low
+     - The finger width is a required argument.
+     - ``tests/test_predict.py``: a narrow finger leaks as its own table says.
+   * - A9
+     - The crowbar table of a test ended at zero, so holding the last value and returning zero looked alike, and the test of the efficiency's terms does not reach ``predict.power``, where the share is added.
+     - low
+     - The test table ends above zero. The sum in ``predict.power`` has no test of its own.
+     - ``tests/test_equations.py``.
+   * - A10
+     - The inverter hand calculation passes with either drain charge, so it does not support the choice of the gate-off drain charge.
+     - low
+     - The choice rests on the driver run on its own supply (``doc/sizing.rst``), not on this test.
+     - None.
+   * - A11
+     - R7 and R8 of this table were stale.
+     - low
+     - Rewritten.
+     - None needed.
+
