@@ -121,7 +121,7 @@ def deck(kit, point):
 
     currents = " ".join([f"i(vlkn{_tag(*leaker)}) i(vlkp{_tag(*leaker)})" for leaker in LEAKERS] +
                         [f"i(vkd{index})" for index in range(len(KEEPER_SHAPES))])
-    start, stop = 2 * period, 6 * period
+    start, stop = 2 * period, 4 * period
     lines += [
         ".control",
         "op",
@@ -134,7 +134,7 @@ def deck(kit, point):
         "print " + " ".join(f"iweak_{round(length * 1000)}" for length in WEAK_LENGTHS),
         f"dc vsweep 0 {vdd} {vdd / SWEEP_STEPS}",
         f"wrdata sweep.txt {currents}",
-        f"tran {RAMP / 100} {stop}",
+        f"tran {RAMP / 25} {stop}",
         *[f"meas tran q{terminal}_{kind} integ i(vq{kind}{terminal}) from=0 to={SETTLE * RAMP}" for kind in "np" for terminal in "gdo"],
         *[f"meas tran tail{terminal}_{kind} integ i(vq{kind}{terminal}) from={SETTLE * RAMP} to={2 * SETTLE * RAMP}"
           for kind in "np" for terminal in "gdo"],
