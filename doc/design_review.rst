@@ -20,7 +20,7 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - R2
      - The off-state equation could not predict leakage: keeper current from off-device tables about 2000 times low, gate current absent, and on SKY130 a binned model library that signoff does not use.
      - high
-     - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, the drain leakage is tabled at every length the sizing can pick and at finger widths from 0.15 to 5 um, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). The off-state solve takes each device's leakage at its own length and finger width. The agreement report made at commit 1732251 puts it within 25% of the off bench at all 35 points of the off rows: the largest error is +22.9% (tt sample 11, 22.0 against 17.9 nA), and at fast_cold temp=27 it gives 162 nA against 150 nA. The prediction is high at every point.
+     - The keeper diode is characterised as a diode-connected device with its body on its source, the gate current per area of each flavour is tabled, the drain leakage is tabled at every length the sizing can pick and at finger widths from 0.15 to 5 um, and every simulation of the tool loads the model sections that signoff loads (``sicdsize/kits.py``). The off-state solve takes each device's leakage at its own length and finger width. The agreement report made at commit fad120b puts it within 25% of the off bench at all 35 points of the off rows: the largest error is +22.9% (tt sample 11, 22.0 against 17.9 nA), and at fast_cold temp=27 it gives 162 nA against 150 nA. The prediction is high at every point.
      - ``tests/test_predictions.py`` at tt and fast_cold temp=27; ``tests/test_handcalc.py``, the solve against an ngspice operating point of a stack with and without the keeper; ``tests/test_kits.py`` for the model sections; the agreement report (``sicdsize report``, which ``make test`` runs; ``doc/agreement_sg13g2.md``) at all 35 points of the off rows.
    * - R3
      - The refinement never saw the binding leakage point: leak_off is judged at 27 °C at every corner, so at ff, 1.65 V, 27 °C, which none of the five corners is.
@@ -51,7 +51,7 @@ This table holds every finding against the plan of the class-D unit cell and its
      - Driver power measured with the drains at DC misses the Miller charge, 27% at slow_hot.
      - low
      - The gate charge per width is taken between two operating points with the drain moving opposite the gate, so it holds the Miller charge. The drain charge is taken with the gate held off, because in the chain the driving stage pays the Miller charge (``doc/sizing.rst``); that is right for the driver's nodes and not for OUT (A1).
-     - ``tests/test_report.py``: the schematic prediction of driver power against a pa-condition run with the driver on its own supply (``benches/report/pdrv.sp``) at tt; the agreement report at the five points of the pa rows, where the largest error is +17.0% at sf (report made at commit 1732251).
+     - ``tests/test_report.py``: the schematic prediction of driver power against a pa-condition run with the driver on its own supply (``benches/report/pdrv.sp``) at tt; the agreement report at the five points of the pa rows, where the largest error is +17.0% at sf (report made at commit fad120b).
    * - R9
      - CI time holds only with a bounded step: a finger-level pa run took 21 s at a 4 ps step and 63 s at 1 ps.
      - medium
@@ -227,12 +227,12 @@ The characterisation, the equations and the predictions of issue 3 had a separat
    * - A2
      - The short-circuit share makes the driver power 14% to 17% high at tt, fast_cold, sf and fs, while the charge tables alone are within 4% of the driver on its own supply at every corner. The share is fitted on a FO4 inverter fed by a like stage and applied to every driver node, most of whose charge sits on GP and GN.
      - medium
-     - Not fixed. A fit on the final stages and the chain apart, in the pa condition, is the suggested fix. The driver power stays within the 25% of the agreement report (largest +17.0% at sf, report made at commit 1732251).
+     - Not fixed. A fit on the final stages and the chain apart, in the pa condition, is the suggested fix. The driver power stays within the 25% of the agreement report (largest +17.0% at sf, report made at commit fad120b).
      - The agreement report on driver power.
    * - A3
-     - The crowbar table does not describe the cell's edges: the two edges of the pair differ (2.13 against 1.11 fC/um at -10 ps), the cell's gate edges take 34 to 89 ps against the table's 50 ps ramps, and the 150 ps reference lets OUT float to 1.87 V and -0.41 V, so the table reads below zero at 10 and 20 ps. The slice gives 0.18 to 0.39 mW at tt against the predicted P_cb of 0.05 mW.
+     - The crowbar table does not describe the cell's edges: the two edges of the pair differ (2.13 against 1.11 fC/um at -10 ps), the cell's gate edges take 34 to 89 ps against the table's 50 ps ramps, and the 150 ps reference lets OUT float to 1.87 V and -0.41 V, so the table reads below zero at 10 and 20 ps. The slice gives 0.18 to 0.39 mW at tt against the predicted P_cb of 0.06 mW.
      - medium
-     - Not fixed. Negative values are kept rather than clamped, so the record shows P_cb below zero at slow_hot (-0.008 mW). Each edge tabled apart with the final stages' predicted ramps, and no subtraction of a floating reference, is the suggested fix.
+     - Not fixed. Negative values are kept rather than clamped, so the record shows P_cb below zero at slow_hot (-0.006 mW). Each edge tabled apart with the final stages' predicted ramps, and no subtraction of a floating reference, is the suggested fix.
      - ``tests/test_pa_terms.py``, through the output stage's loss.
    * - A4
      - The guard-time equation predicts the rising guard 2 to 12 ps long and the falling guard with the wrong sign at tt, fast_cold and fs. Its test ran at tt only and passed with the falling guard reversed.
