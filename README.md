@@ -20,11 +20,11 @@ make test           # build every kit, run the unit tests, the agreement report 
 
 | Command | Time on two cores | Run that measured it |
 |---|---|---|
-| `make run` | 12 min | a fresh clone of aa6e7b2 with an empty HOME, 720 s |
-| `make test` | 12 min | `.ci/run` on a fresh clone of 15b2ce2 with an empty HOME, 736 s, of which 26 s for the report step |
-| `make report` | 1 min | a fresh clone of 997e843 with an empty HOME, 66 s, of which 25 s for `sicdsize report` itself, characterisation included |
+| `make run` | 13 min | a fresh clone of 353234f with an empty HOME, 757 s |
+| `make test` | 15 min | `.ci/run` on a fresh clone of 353234f with an empty HOME, 856 s: setup 36 s, build 4 s, unit tests 154 s with the characterisation, report 41 s, signoff 621 s |
+| `make report` | 2 min | a fresh clone of 353234f with an empty HOME, 137 s, of which 105 s for `sicdsize report` itself, characterisation included |
 
-Each run was held to two cores with `taskset`. The run of `make run` was made at the same time as one of `make test` on aa6e7b2 (808 s, before the report step), each on two cores of its own; those of `make test` and `make report` were made one after the other. Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
+Each run was held to two cores with `taskset`. The runs of `make run` and `make test` on 353234f were made at the same time, each on two cores of its own; the run of `make report` was made alone. Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
 
 The individual steps are `make build`, `make report`, `make signoff` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build|report --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well.
 
