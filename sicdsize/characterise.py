@@ -6,7 +6,7 @@ import math
 import os
 from pathlib import Path
 
-from . import points, runner
+from . import equations, points, runner
 
 KEEPER_SHAPES = ((0.5, 0.5), (1.0, 0.5), (0.5, 1.0), (1.0, 1.0), (2.0, 0.5))
 WEAK_LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
@@ -20,10 +20,6 @@ RAMP = 50e-12
 STAGE_UM = 1.0
 GUARDS_PS = (-40, -20, -10, 0, 10, 20, 40, 80)
 OPEN_GUARD_PS = 150
-# a share this far below zero is a failed fit, not a measurement
-SHORT_FLOOR = 0.05
-
-
 SETTLE = 4
 LEAKERS = tuple((length, finger) for length in LEAK_LENGTHS for finger in FINGER_WIDTHS)
 
@@ -93,7 +89,7 @@ def deck(kit, point):
     unit, taper, beta, period = STAGE_UM, kit.taper, kit.beta, 1 / point.param("fc")
     lines += [f"vclk clk 0 pulse(0 {{vdd}} 0 {RAMP} {RAMP} {period / 2 - RAMP} {period})", "vsc vsc 0 {vdd}"]
     for copy in ("", "n", "p"):
-        stages = ((f"clk", f"sa{copy}", "vdd", unit), (f"sa{copy}", f"sb{copy}", "vsc" if not copy else "vdd", unit * taper),
+        stages = (("clk", f"sa{copy}", "vdd", unit), (f"sa{copy}", f"sb{copy}", "vsc" if not copy else "vdd", unit * taper),
                   (f"sb{copy}", f"sc{copy}", "vdd", unit * taper ** 2), (f"sc{copy}", f"sd{copy}", "vdd", unit * taper ** 3))
         for stage, (gate, y, supply, size) in enumerate(stages):
             if stage == 1 and copy == "n":
@@ -176,15 +172,14 @@ def _tables(kit, point, run):
     fc, vdd, taper, beta = point.param("fc"), point.vdd, kit.taper, kit.beta
     node = (STAGE_UM * taper * (abs(values["qo_n"]) + beta * abs(values["qo_p"])) +
             STAGE_UM * taper ** 2 * (abs(values["qg_n"]) + beta * abs(values["qg_p"]))) / WIDTH / vdd
-    stage_charge = abs(values["i_stage"]) / fc
-    short = stage_charge / (node * vdd) - 1
+    short = abs(values["i_stage"]) / fc / (node * vdd) - 1
     tau_n = values["ron_n"] / (STAGE_UM * taper) * node
     tau_p = values["ron_p"] / (beta * STAGE_UM * taper) * node
     crowbar = {}
     for guard in GUARDS_PS:
         extra = abs(values[f"i_cb{_guard_tag(guard)}"]) - abs(values[f"i_cb{_guard_tag(OPEN_GUARD_PS)}"])
         crowbar[f"{guard}"] = extra / fc / WIDTH
-    if not (math.isfinite(short) and short > -SHORT_FLOOR):
+    if not (math.isfinite(short) and short > -equations.SHORT_FLOOR):
         raise runner.RunError(f"{run.name}: the chain stage drew {short:+.1%} against the charge of its node, so no "
                               f"short-circuit share can be fitted; see {run.log}")
     if not crowbar[f"{GUARDS_PS[0]}"] > max(crowbar.values()) / 2 > 0:
@@ -195,7 +190,7 @@ def _tables(kit, point, run):
         "ig_n": values["ig_n"], "ig_p": values["ig_p"],
         "qg_n": abs(values["qg_n"]) / WIDTH, "qd_n": abs(values["qo_n"]) / WIDTH, "qdm_n": abs(values["qd_n"]) / WIDTH,
         "qg_p": abs(values["qg_p"]) / WIDTH, "qd_p": abs(values["qo_p"]) / WIDTH, "qdm_p": abs(values["qd_p"]) / WIDTH,
-        "short": short, "stage_charge": stage_charge,
+        "short": short,
         "delay_n": values["t_fall"] / tau_n, "delay_p": values["t_rise"] / tau_p,
         "stack_n": values["t_fall_stack"] / values["t_fall"], "stack_p": values["t_rise_stack"] / values["t_rise"],
         "crowbar": crowbar,

@@ -45,9 +45,13 @@ def switching_power(charges, vdd, fc):
     return fc * vdd * sum(charges)
 
 
+# a short-circuit share this far below zero is a failed fit, not a measurement
+SHORT_FLOOR = 0.05
+
+
 def short_circuit_power(p_switch, share):
     """The driver's short-circuit power, as the fitted share of its switching power."""
-    if not (math.isfinite(share) and share > -0.05):
+    if not (math.isfinite(share) and share > -SHORT_FLOOR):
         raise SolveError(f"a short-circuit share of {share} is not a fitted share")
     return p_switch * share
 

@@ -128,8 +128,8 @@ def recovery(kit, record, table, c_load, share):
     return equations.recharge_time(c_load + c_out, lambda v: up(vdd - v) - down(v), 0.0, share * vdd)
 
 
-def switched_charge(kit, record, table):
-    """Charge taken from the driver's supply each period on every node that the chain switches: gates, the
+def node_charges(kit, record, table):
+    """{node: charge} taken from the driver's supply each period on every node that the chain switches: gates, the
     driver's drains and the wiring allowance."""
     nodes = {}
     for device in topology.devices(record):
@@ -138,7 +138,7 @@ def switched_charge(kit, record, table):
             nodes[device.g] = nodes.get(device.g, 0.0) + table[f"qg_{kind}"] * device.w * (1 + kit.wire_fraction)
         if device.subckt == "classd_driver" and device.d not in ("FP", "FN") + STATIC:
             nodes[device.d] = nodes.get(device.d, 0.0) + table[f"qd_{kind}"] * device.w
-    return [charge + kit.wire_ff * 1e-15 * table["vdd"] for charge in nodes.values()]
+    return {node: charge + kit.wire_ff * 1e-15 * table["vdd"] for node, charge in nodes.items()}
 
 
 def _resistance(table, device, lmin):
@@ -150,15 +150,8 @@ def guard_times(kit, record, table):
     off to that of the gate that turns the other on. Each final stage's delay is its fitted delay factor times
     its linear-region resistance times the charge of its node over the supply."""
     devices = {device.name: device for device in topology.devices(record)}
-    vdd = table["vdd"]
-
-    def node(gate_of, drains):
-        charge = table[f"qg_{devices[gate_of].kind[0]}"] * devices[gate_of].w * (1 + kit.wire_fraction)
-        charge += sum(table[f"qd_{devices[name].kind[0]}"] * devices[name].w for name in drains) + kit.wire_ff * 1e-15 * vdd
-        return charge / vdd
-
-    c_gp = node("MP", ("XFP_P", "XFP_H", "XFP_N"))
-    c_gn = node("MN", ("XFN_N", "XFN_H", "XFN_P"))
+    charges = node_charges(kit, record, table)
+    c_gp, c_gn = charges["GP"] / table["vdd"], charges["GN"] / table["vdd"]
     r = lambda *names: sum(_resistance(table, devices[name], kit.lmin) for name in names)
     gn_falls = table["delay_n"] * r("XFN_N") * c_gn
     gp_falls = table["delay_n"] * table["stack_n"] * r("XFP_N", "XFP_C") / 2 * c_gp
@@ -176,7 +169,7 @@ def power(kit, record, table, point):
     ron_p = equations.on_resistance(table["ron_p"], devices["MP"]["w"])
     ron = (ron_n + ron_p) / 2
     edge = kit.edge_ps * 1e-12
-    p_switch = equations.switching_power(switched_charge(kit, record, table), vdd, fc)
+    p_switch = equations.switching_power(node_charges(kit, record, table).values(), vdd, fc)
     p_short = equations.short_circuit_power(p_switch, table["short"])
     p_driver = p_switch + p_short
     c_drain = (devices["MN"]["w"] * table["qd_n"] + devices["MP"]["w"] * table["qd_p"]) / vdd + kit.out_wire_ff * 1e-15

@@ -9,7 +9,6 @@ from pathlib import Path
 from . import agreement, characterise, kits, offstate, points, predict, record, runner
 
 COMMAND = "python -m sicdsize report --kit {kit}"
-POWER_ROWS = ("pout_ratio", "drain_eff")
 QUANTITIES = (
     agreement.Quantity("ron_n_ohm", "On-resistance of MN", "ohm"),
     agreement.Quantity("ron_p_ohm", "On-resistance of MP", "ohm"),
@@ -28,7 +27,7 @@ class ReportError(RuntimeError):
 
 def power_points(kit):
     """The points of the rows that judge the pa bench, each once."""
-    return list(dict.fromkeys(point for row in points.rows(kit.limits) if row.name in POWER_ROWS for point in row.points))
+    return list(dict.fromkeys(point for row in points.rows(kit.limits) if row.name in predict.POWER_ROWS for point in row.points))
 
 
 def off_points(kit):
@@ -69,11 +68,12 @@ def revision():
     return found[0].strip(), [line[3:] for line in found[1].splitlines() if line.strip()]
 
 
-def deck(kit, bench, netlist, point):
-    """A bench as signoff would run it at this point: models, temperature, supply, the point's parameters, the cell."""
+def deck(kit, bench, netlist, point, text=None):
+    """A bench as signoff would run it at this point: models, temperature, supply, the point's parameters, the cell.
+    text stands in for the bench file's own text."""
     if point.seed:
         raise ReportError(f"{point.name} draws a mismatch sample; the report's decks run without mismatch")
-    title, body = Path(bench).read_text().split("\n", 1)
+    title, body = (Path(bench).read_text() if text is None else text).split("\n", 1)
     lines = [title, *kit.model_lines(point.process), f".temp {point.temp}", f".param vdd={point.vdd}"]
     lines += [f".param {key}={value}" for key, value in point.params] + [f".include {netlist}"]
     return "\n".join(lines) + "\n" + body
@@ -121,7 +121,7 @@ def render(kit, found, commit, changed, folders, counts):
              f"netlist `{shown(kit.build / 'classd_unit.spice')}`, which `sicdsize build` generates from that record. "
              "The measurements are runs of their own and reuse none of the characterisation runs that the predictions come "
              f"from. The on-resistance of MN and of MP and the driver power are measured by the decks in `benches/report/` at "
-             f"the {counts['power']} points of the rows {' and '.join(POWER_ROWS)}: R_on with EN high, IN static and 1 mA fed "
+             f"the {counts['power']} points of the rows {' and '.join(predict.POWER_ROWS)}: R_on with EN high, IN static and 1 mA fed "
              "into or drawn from OUT, and the driver power in the condition of the pa bench with `classd_driver` on a supply "
              f"of its own. The off-state supply current is the off bench `benches/off.sp`, run through `signoff sim` on the "
              f"schematic at the {counts['off']} points of the off rows (split, leak_off, leak_hot and the mismatch samples); "

@@ -5,6 +5,7 @@ import math
 from . import equations, points, predict, topology
 from .predict import LEAK_ROWS, SPLIT_ROWS, STATIC, parked_nodes, parked_state
 
+
 class SizingError(RuntimeError):
     pass
 
@@ -49,8 +50,6 @@ def _log_interpolate(pairs, x):
     return math.exp(equations.interpolate([a for a, _ in pairs], [b for _, b in pairs], math.log(x)))
 
 
-
-
 def _gate_cap(table, kind):
     """Switched gate capacitance per um of width, Miller charge included."""
     return table[f"qg_{kind}"] / table["vdd"]
@@ -81,18 +80,6 @@ def _inverter(kit, input_ff, typical):
     cap_n, cap_p = _gate_cap(typical, "n") * 1e15, _gate_cap(typical, "p") * 1e15
     unit = max(kit.wmin, input_ff / (cap_n + kit.beta * cap_p))
     return _device(kit, kit.beta * unit), _device(kit, unit)
-
-
-
-
-
-
-
-
-
-
-
-
 
 
 def size(kit, tables, say=print):

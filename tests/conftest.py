@@ -55,16 +55,13 @@ def one_line_error(done, alone=True):
 
 def bench_deck(bench, cell, point, **params):
     """A project bench as signoff would run it at a point: models, temperature, the point's parameters, the cell."""
-    from sicdsize import kits
+    from sicdsize import kits, report
 
-    kit = kits.kit("sg13g2")
-    title, body = Path(bench).read_text().split("\n", 1)
+    text = Path(bench).read_text()
     for key, value in params.items():
-        body, count = re.subn(rf"(?m)^\.param {key}=.*$", f".param {key}={value}", body)
+        text, count = re.subn(rf"(?m)^\.param {key}=.*$", f".param {key}={value}", text)
         assert count == 1, f"{bench} has no .param {key}"
-    lines = [title, *kit.model_lines(point.process), f".temp {point.temp}", f".param vdd={point.vdd}"]
-    lines += [f".param {key}={value}" for key, value in point.params] + [f".include {cell}"]
-    return "\n".join(lines) + "\n" + body
+    return report.deck(kits.kit("sg13g2"), bench, cell, point, text)
 
 
 def run_post(tmp_path, script, waveform, case, **settings):

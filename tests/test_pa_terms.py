@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sicdsize import characterise, equations, kits, points, predict, record, runner
+from sicdsize import characterise, equations, kits, points, predict, record, report, runner
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = kits.kit("sg13g2")
@@ -20,9 +20,7 @@ def simulate(corner, folder):
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST} is missing: make build first")
     point = next(point for point in points.points(KIT.limits) if point.name == corner)
-    title, body = (ROOT / "tests/cases/decks/pa_split.sp").read_text().split("\n", 1)
-    deck = "\n".join([title, *KIT.model_lines(point.process), f".temp {point.temp}", f".param vdd={point.vdd}",
-                      *(f".param {key}={value}" for key, value in point.params), body.replace("CELL", str(NETLIST))])
+    deck = report.deck(KIT, ROOT / "tests/cases/decks/pa_split.sp", NETLIST, point)
     run = runner.run_all(KIT, [runner.Run("pa split", deck, ("loss_mw", "guard_rise_ps", "guard_fall_ps", "pout"))],
                          folder)[0]
     table = characterise.characterise(KIT, say=lambda text: None)[corner]

@@ -1,5 +1,4 @@
 * output stage loss and guard times in the pa condition, the driver on its own supply
-.include CELL
 .param lload={q_load*r_unit/(2*3.141592653589793*fc)} cload={1/((2*3.141592653589793*fc)**2*lload)}
 .param w0={2*3.141592653589793*fc} half={vdd/2}
 vdd vdd 0 {vdd}
