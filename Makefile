@@ -1,11 +1,31 @@
 KIT ?= sg13g2
 KITS := sg13g2
-PYTHON ?= python3
 TOOL := .venvs/tool/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup size build views run signoff unit report test clean $(addprefix build-,$(KITS)) $(addprefix signoff-,$(KITS)) \
-  $(addprefix report-,$(KITS))
+# every pinned package accepts these; ihp-hdl21 7.0.0 accepts nothing later
+PYTHONS := 3.11 3.12
+CHOOSE := scripts/choose-python $(PYTHONS)
+
+# One command at a time per kit's build folder. The outermost make takes the lock of every build folder that its goals
+# use and becomes the make that does the work, which keeps the locks until it and its children end; a second command
+# on the same folder stops at once. The makes and tools that it starts pass, because they see its SICDSIZE_HELD.
+ifeq ($(findstring $(CURDIR)/build/,$(SICDSIZE_HELD)),)
+goals := $(or $(MAKECMDGOALS),all)
+kit_of = $(strip $(foreach kit,$(KITS),$(if $(filter %-$(kit),$(1)),$(kit))))
+folders_of = $(if $(call kit_of,$(1)),build/$(call kit_of,$(1)),$(if $(filter run size extract,$(1)),build/$(KIT),$(addprefix build/,$(KITS))))
+# a fresh checkout makes its virtual environments first, and two makes must not make them at once
+venvs := $(if $(wildcard .venvs/tool/.done),$(if $(wildcard .venvs/ihp/.done),,.venvs),.venvs)
+
+.PHONY: $(goals)
+$(firstword $(goals)):
+	@python=$$($(CHOOSE)) && exec $$python -m sicdsize.lock $(sort $(venvs) $(foreach goal,$(goals),$(call folders_of,$(goal)))) -- \
+	  $(MAKE) --no-print-directory $(MAKECMDGOALS)
+$(filter-out $(firstword $(goals)),$(goals)): $(firstword $(goals)) ; @:
+
+else
+.PHONY: all setup size build views run signoff unit report test clean extract $(addprefix build-,$(KITS)) \
+  $(addprefix signoff-,$(KITS)) $(addprefix report-,$(KITS)) $(addprefix extract-,$(KITS))
 
 all: build
 
@@ -15,14 +35,14 @@ setup: .venvs/tool/.done .venvs/ihp/.done
 .venvs/tool/.done:
 	@echo "setup: .venvs/tool with pytest (about 10 s)"
 	rm -rf .venvs/tool
-	$(PYTHON) -m venv .venvs/tool
+	python=$$($(CHOOSE)) && $$python -m venv .venvs/tool
 	.venvs/tool/bin/pip install --quiet --disable-pip-version-check pytest==9.2.0
 	touch $@
 
 .venvs/ihp/.done:
 	@echo "setup: .venvs/ihp with ihp-hdl21 and its dependencies (about 40 s)"
 	rm -rf .venvs/ihp
-	$(PYTHON) -m venv .venvs/ihp
+	python=$$($(CHOOSE)) && $$python -m venv .venvs/ihp
 	.venvs/ihp/bin/pip install --quiet --disable-pip-version-check ihp-hdl21==7.0.0
 	touch $@
 
@@ -73,5 +93,14 @@ test:
 	  echo "step $$step: $$(( $$(date +%s) - start )) s"; \
 	done
 
+# extraction with signoff's own tools into the kit's folder, because the cell has one name on both kits
+extract: $(addprefix extract-,$(KITS))
+
+$(addprefix extract-,$(KITS)): extract-%: build-%
+	signoff extract signoff/classd_$*.toml --to build/$*/extracted
+
+# the lock files stay, so that a command that starts meanwhile still finds the lock held
 clean:
-	rm -rf build
+	rm -rf $(filter-out $(addprefix build/,$(KITS)),$(wildcard build/*)) $(addsuffix /*,$(addprefix build/,$(KITS)))
+
+endif

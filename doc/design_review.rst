@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3), from the burst stimuli tried on the signed-off cell (B1 and B2), and from the review of the equation set as built (A1 to A11). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
+This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3), from the burst stimuli tried on the signed-off cell (B1 and B2), from the review of the repairs (V5), and from the review of the equation set as built (A1 to A11). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ This table holds every finding against the plan of the class-D unit cell and its
      - medium
      - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; 0.83 to 6.16 us on the extracted cell in the sign-off run of commit 38ef032). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
      - Project row split_recovery at every corner; ``tests/test_predictions.py`` holds the sizing's prediction to the recover bench at tt; ``tests/test_recover_post.py`` for the bench's measurement.
+   * - V5
+     - Two commands on one kit collide in its build folder. Two ``make run`` started at once from an empty ``build/`` shared ``characterise/runs``, ``staging`` and ``build/signoff``, and the first stopped with ``029_sf_temp_85/sweep.txt was not written`` because the other had emptied that run folder. ``signoff run`` reads the GDS and the netlist for minutes while a ``sicdsize build`` can rewrite them, ``signoff extract`` writes ``build/extracted/classd_unit.spice`` for either kit, and a lock that only an interrupt handler removes stays behind when its holder is killed. An interrupted characterisation went on with its queued runs for 66 s and ended in a traceback.
+     - medium
+     - Every ``sicdsize`` command and every make target holds a ``flock`` on ``build/<kit>/.lock`` for as long as it runs (``sicdsize/lock.py``). The outermost make takes the folders of its goals, the sign-off and extraction targets included, and becomes the make that does the work; the commands and makes that it starts pass, and a second command stops at once with one line that names the holder's process id. The kernel drops the lock with its last holder, and the ngspice runs that a command starts hold it while they live. ``make extract`` writes into ``build/<kit>/extracted/``. An interrupt cancels the queued runs, kills the running ones by their process ids, stores nothing and ends with one line and exit status 130 (143 for SIGTERM).
+     - ``tests/test_lock.py``: SIGINT and SIGTERM to a characterisation whose stand-in runs sleep, a second ``sicdsize`` and a second ``make run`` while a command or a make holds the lock, a holder killed with SIGKILL (refused while its runs live, passed after), nested commands, and a marker of a process that is no ancestor; ``tests/test_bad_input.py`` for an interrupted cache write.
 
 Review of the change to XFP's gating
 ------------------------------------

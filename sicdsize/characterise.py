@@ -3,10 +3,9 @@
 import hashlib
 import json
 import math
-import os
 from pathlib import Path
 
-from . import equations, points, runner
+from . import equations, points, record, runner
 
 KEEPER_SHAPES = ((0.5, 0.5), (1.0, 0.5), (0.5, 1.0), (1.0, 1.0), (2.0, 0.5))
 WEAK_LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
@@ -235,11 +234,7 @@ def cached(path, key, say=print):
 
 
 def store(path, key, found):
-    """Written beside the cache and renamed over it, so an interrupted write leaves the old file or none."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps({"digest": key, "points": found}, indent=1))
-    os.replace(partial, path)
+    record.replace(path, json.dumps({"digest": key, "points": found}, indent=1))
 
 
 def characterise(kit, say=print):

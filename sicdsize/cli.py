@@ -3,15 +3,16 @@
 import argparse
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import agreement, characterise, equations, kits, offstate, points, record, report, runner, sizing
+from . import agreement, characterise, equations, kits, lock, offstate, points, record, report, runner, sizing
 
-EXPECTED = (kits.KitError, points.PointsError, record.RecordError, runner.RunError, sizing.SizingError, offstate.TableError,
-            equations.SolveError, report.ReportError, agreement.AgreementError)
+EXPECTED = (lock.LockError, kits.KitError, points.PointsError, record.RecordError, runner.RunError, sizing.SizingError,
+            offstate.TableError, equations.SolveError, report.ReportError, agreement.AgreementError)
 
 
 class ToolError(RuntimeError):
@@ -74,7 +75,7 @@ def cmd_build(kit, args):
 
 def _tool(what, command, environment=None):
     """Runs a generator from the project's root; its own messages go straight through."""
-    done = subprocess.run(command, cwd=kits.ROOT, env=environment)
+    done = subprocess.run(command, cwd=kits.ROOT, env=environment, pass_fds=lock.descriptors())
     if done.returncode:
         raise ToolError(f"{what} failed with exit code {done.returncode}")
 
@@ -92,6 +93,21 @@ def cmd_report(kit, args):
 COMMANDS = {"characterise": cmd_characterise, "size": cmd_size, "build": cmd_build, "offstate": cmd_offstate, "report": cmd_report}
 
 
+def _interrupt(number, frame):
+    # a second signal must not break off the cleanup of the first
+    for name in ("SIGINT", "SIGTERM"):
+        signal.signal(getattr(signal, name), signal.SIG_IGN)
+    raise KeyboardInterrupt(signal.Signals(number).name)
+
+
+def _catch_signals():
+    """SIGINT and SIGTERM end a command the same way. A SIGINT that the shell ignores for a background job stays ignored."""
+    if signal.getsignal(signal.SIGINT) is signal.default_int_handler:
+        signal.signal(signal.SIGINT, _interrupt)
+    if signal.getsignal(signal.SIGTERM) is signal.SIG_DFL:
+        signal.signal(signal.SIGTERM, _interrupt)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sicdsize", description="Sizes the power-gated class-D unit cell and its driver.")
     parser.add_argument("command", choices=sorted(COMMANDS))
@@ -99,13 +115,21 @@ def main(argv=None):
     parser.add_argument("--output", help="size: write the record here in place of designs/KIT/classd_unit.toml; "
                         "report: write the report here in place of doc/agreement_KIT.md")
     args = parser.parse_args(argv)
+    _catch_signals()
     try:
         kit = kits.kit(args.kit)
-        COMMANDS[args.command](kit, args)
+        with lock.hold([kit.build], " ".join(["sicdsize", *(sys.argv[1:] if argv is None else argv)])):
+            COMMANDS[args.command](kit, args)
     except EXPECTED + (ToolError,) as error:
         print(f"sicdsize: {error}", file=sys.stderr)
         return 2
     except OSError as error:
         print(f"sicdsize: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt as error:
+        cause = error.__cause__ if isinstance(error, runner.Interrupted) else error
+        name = str(cause.args[0]) if cause.args and str(cause.args[0]).startswith("SIG") else "SIGINT"
+        details = f"; {error}" if isinstance(error, runner.Interrupted) else ""
+        print(f"sicdsize: interrupted by {name}{details}; nothing that a later run reads was written", file=sys.stderr)
+        return 128 + getattr(signal, name)
     return 0

@@ -1,9 +1,10 @@
 """Off-state table of the whole cell, driver included, at every evaluation point, from the schematic."""
 
+import math
 import re
 import subprocess
 
-from . import kits, points
+from . import kits, lock, points, record
 
 FIGURES = ("split_n", "split_p", "leak_na")
 LINE = re.compile(r"^(split_n|split_p|leak_na) = (\S+)$", re.M)
@@ -16,7 +17,8 @@ class TableError(RuntimeError):
 def simulate(kit):
     """Run the off bench on the schematic through signoff sim; the folder that holds a run for each point."""
     config = f"signoff/classd_{kit.name}.toml"
-    done = subprocess.run(["signoff", "sim", config, "off", "--schematic"], cwd=kits.ROOT, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", config, "off", "--schematic"], cwd=kits.ROOT, capture_output=True, text=True,
+                          pass_fds=lock.descriptors())
     folder = kits.ROOT / "build/signoff" / f"classd_{kit.name}.sim.off/spec/off"
     if "runs in" not in done.stdout or not folder.is_dir():
         raise TableError(f"signoff sim of the off bench did not finish: {(done.stdout + done.stderr).strip()[-300:]}")
@@ -31,9 +33,12 @@ def read(folder, point):
     found = {}
     for name, word in LINE.findall(log.read_text()):
         try:
-            found.setdefault(name, []).append(float(word))
+            value = float(word)
         except ValueError:
             raise TableError(f"{log}: {name} = {word} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{log}: {name} = {word} is not a finite number")
+        found.setdefault(name, []).append(value)
     if set(found) != set(FIGURES):
         raise TableError(f"{log} lacks {', '.join(sorted(set(FIGURES) - set(found)))}")
     return found
@@ -61,6 +66,5 @@ def write(kit, path=None):
             "schematic netlist through `signoff sim` at every evaluation point of the specification. EN is low. split_n is "
             "v(OUT)/VDD, given for IN low and IN high, and the supply current is the larger of the two.\n\n")
     text = render(kit, folder)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(head + text + "\n")
+    record.replace(path, head + text + "\n")
     return path

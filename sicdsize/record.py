@@ -1,5 +1,6 @@
 """Sizing records: written by sicdsize size, read by the generators."""
 
+import os
 import re
 
 from . import topology
@@ -38,11 +39,21 @@ def dumps(record, command):
     return "\n".join(lines) + "\n"
 
 
+def replace(path, text):
+    """Written beside the file and renamed over it, so an interrupted write leaves the old file or none."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
 def write(path, record, command):
     text = dumps(record, command)
     topology.devices(record)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    replace(path, text)
 
 
 def load(path):

@@ -206,8 +206,7 @@ def report(kit, output=None, say=print):
                ("device tables of the predictions", kit.build / "characterise")]
     text = render(kit, found, commit, changed, folders, {"power": len(power), "off": len(off)})
     path = Path(output) if output else kits.ROOT / "doc" / f"agreement_{kit.name}.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    record.replace(path, text)
     for line in summary(found):
         say(line)
     return path

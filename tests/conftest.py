@@ -16,13 +16,15 @@ class Project:
 
     def __init__(self, folder):
         self.root = folder
-        for name in ("sicdsize", "signoff", "designs", "layout", "benches"):
+        for name in ("sicdsize", "signoff", "designs", "layout", "benches", "scripts"):
             shutil.copytree(ROOT / name, folder / name)
         shutil.copy(ROOT / "Makefile", folder / "Makefile")
         (folder / ".venvs").symlink_to(ROOT / ".venvs")
 
     def environment(self, tools=None, **changes):
-        environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+        # a make that runs these tests passes its flags and jobserver on, which a make in the copy must not take
+        environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        environment["PYTHONDONTWRITEBYTECODE"] = "1"
         if tools:
             environment["PATH"] = f"{TOOLS / tools}{os.pathsep}{environment['PATH']}"
         for key, value in changes.items():
@@ -44,6 +46,19 @@ class Project:
 @pytest.fixture
 def project(tmp_path):
     return Project(tmp_path)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def build_folder():
+    """The tests read and write build/sg13g2, so they hold its lock as a command would; under make they pass."""
+    from sicdsize import kits, lock
+
+    try:
+        taken = lock.acquire([kits.kit("sg13g2").build], "pytest")
+    except lock.LockError as error:
+        pytest.exit(f"sicdsize: {error}", returncode=2)
+    yield
+    lock.release(taken)
 
 
 def one_line_error(done, alone=True):

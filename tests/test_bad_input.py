@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from conftest import ROOT, TOOLS, one_line_error
 
-from sicdsize import characterise, kits, points, runner
+from sicdsize import characterise, kits, lock, points, runner
 
 CASES = ROOT / "tests/cases"
 KIT = kits.kit("sg13g2")
@@ -63,6 +63,19 @@ def test_cache_write_is_all_or_nothing(tmp_path):
     characterise.store(cache, "first", {"tt": {"ron_n": 1.0}})
     with pytest.raises(TypeError):
         characterise.store(cache, "second", {"tt": {"ron_n": object()}})
+    assert characterise.cached(cache, "first", quiet) == {"tt": {"ron_n": 1.0}}
+    assert [path.name for path in tmp_path.iterdir()] == ["tables.json"]
+
+
+def test_interrupted_cache_write_leaves_the_old_file(tmp_path, monkeypatch):
+    def interrupt(source, target):
+        raise KeyboardInterrupt()
+
+    cache = tmp_path / "tables.json"
+    characterise.store(cache, "first", {"tt": {"ron_n": 1.0}})
+    monkeypatch.setattr(os, "replace", interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        characterise.store(cache, "second", {"tt": {"ron_n": 2.0}})
     assert characterise.cached(cache, "first", quiet) == {"tt": {"ron_n": 1.0}}
     assert [path.name for path in tmp_path.iterdir()] == ["tables.json"]
 
@@ -142,6 +155,16 @@ def test_table_left_by_an_earlier_run_in_characterise(project):
     assert "sweep.txt was not written" in done.stderr
 
 
+def test_run_folder_that_cannot_be_emptied_is_named_whole(tmp_path, monkeypatch):
+    def refuse(path, *words, **options):
+        raise PermissionError(13, "Permission denied", "sweep.txt")
+
+    (tmp_path / "000_tt").mkdir()
+    monkeypatch.setattr(shutil, "rmtree", refuse)
+    with pytest.raises(runner.RunError, match=f"^{tmp_path}/000_tt/sweep.txt: Permission denied;"):
+        runner.run_all(KIT, [runner.Run("tt", "* deck\n.end\n")], tmp_path, say=quiet)
+
+
 # build
 def old_pair(project):
     build = project.root / "build/sg13g2"
@@ -176,9 +199,15 @@ def test_signoff_builds_first(project):
 
 
 # what make run ends with
+def held_make(project, *words, **changes):
+    """make with the kit's lock held here, so that options such as -o reach the make that does the work."""
+    with lock.hold([project.root / "build/sg13g2"], "pytest"):
+        return project.make(*words, SICDSIZE_HELD=os.environ[lock.HELD], **changes)
+
+
 @pytest.mark.parametrize("verdict", ["pass", "fail"])
 def test_signoff_ends_with_the_table_and_the_report(project, verdict):
-    done = project.make("-o", "build-sg13g2", "signoff-sg13g2", tools=f"signoff_{verdict}")
+    done = held_make(project, "-o", "build-sg13g2", "signoff-sg13g2", tools=f"signoff_{verdict}")
     assert (done.returncode == 0) == (verdict == "pass"), done.stdout + done.stderr
     table = done.stdout[done.stdout.index("specification table"):]
     assert "| pout_ratio | 0.75 |" in table or "| pout_ratio | 0.65 |" in table
@@ -186,7 +215,7 @@ def test_signoff_ends_with_the_table_and_the_report(project, verdict):
 
 
 def test_signoff_without_a_table_says_so(project):
-    done = project.make("-o", "build-sg13g2", "signoff-sg13g2", tools="silent")
+    done = held_make(project, "-o", "build-sg13g2", "signoff-sg13g2", tools="silent")
     assert "no specification table" in done.stdout
 
 

@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
+from conftest import one_line_error
 
 from sicdsize import kits, offstate, points
 
@@ -42,3 +43,18 @@ def test_missing_run_fails(tmp_path):
 def test_garbled_run_fails(tmp_path, garble):
     with pytest.raises(offstate.TableError):
         offstate.render(KIT, runs(tmp_path, lambda name, text: garble(text) if name == "tt" else text))
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "NaN"])
+def test_current_that_is_not_finite_fails(tmp_path, word):
+    folder = runs(tmp_path, lambda name, text: text.replace("leak_na = 1.5305744933e+02", f"leak_na = {word}") if name == "sf temp=85" else text)
+    with pytest.raises(offstate.TableError, match=rf"sf_temp_85/run.log: leak_na = {word} is not a finite number"):
+        offstate.render(KIT, folder)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf"])
+def test_offstate_command_names_the_file_and_the_value(project, word):
+    done = project.sicdsize("offstate", "--kit", "sg13g2", tools="signoff_nan", LEAK=word)
+    assert one_line_error(done), done.stderr
+    assert f"classd_sg13g2.sim.off/spec/off/tt/run.log: leak_na = {word} is not a finite number" in done.stderr
+    assert not (project.root / "doc/offstate_sg13g2.md").exists()

@@ -125,8 +125,15 @@ def test_garbled_off_run_log_fails(tmp_path, garble):
         report.measure_off(KIT, report.off_points(KIT), folder)
 
 
-@pytest.mark.parametrize("word", ["nan", "-inf", "-1.8013866569e+01", "0"])
-def test_off_run_with_a_non_finite_or_non_positive_current_fails(tmp_path, word):
+@pytest.mark.parametrize("word", ["nan", "-inf"])
+def test_off_run_with_a_non_finite_current_fails(tmp_path, word):
+    folder = off_runs(tmp_path, lambda name, text: text.replace("1.8013866569e+01", word) if name == "sf temp=27" else text)
+    with pytest.raises(offstate.TableError, match=f"sf_temp_27/run.log: leak_na = {word} is not a finite number"):
+        report.measure_off(KIT, report.off_points(KIT), folder)
+
+
+@pytest.mark.parametrize("word", ["-1.8013866569e+01", "0"])
+def test_off_run_with_a_non_positive_current_fails(tmp_path, word):
     folder = off_runs(tmp_path, lambda name, text: text.replace("1.8013866569e+01", word) if name == "sf temp=27" else text)
     measured = report.measure_off(KIT, report.off_points(KIT), folder)
     predicted = {name: {"leak_na": 20.0} for name in measured}

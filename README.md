@@ -26,7 +26,19 @@ make test           # build every kit, run the unit tests, the agreement report 
 
 Each run was held to two cores with `taskset`. The runs of `make run` and `make test` on 353234f were made at the same time, each on two cores of its own; the run of `make report` was made alone. Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
 
-The individual steps are `make build`, `make report`, `make signoff` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build|report --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well.
+The individual steps are `make build`, `make report`, `make signoff`, `make extract` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build|report --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well. `make extract` runs `signoff extract` into `build/<kit>/extracted/`, because the cell has one name on both kits and `signoff extract` on its own writes `build/extracted/` for either.
+
+### One command at a time
+
+A kit's build folder is used by one command at a time, sign-off included. Every `sicdsize` command and every make target holds a lock on `build/<kit>/.lock` (make holds the folder of each kit that its goals name, and of every kit for goals such as `test` and `unit`) for as long as it runs. A second command on the same kit does not wait: it stops at once with one line such as
+
+```
+sicdsize: build/sg13g2 is in use by process 41266 (make --no-print-directory run); this command stops here rather than wait
+```
+
+The lock is a `flock`, so the kernel drops it when the holder ends, however it ends, and nothing needs to be removed by hand. Runs that a holder started keep the lock while they live, because they may still write into the folder, so after a `kill -9` of the holder the line names it as ended and the lock goes with its last ngspice run. The commands and makes that a holder starts itself pass. The unit tests take the lock as well, so `pytest` outside make stops while a command works on `build/sg13g2`.
+
+An interrupt (Ctrl-C, or SIGTERM) cancels the queued ngspice runs, kills the running ones and ends the command with one line and exit status 130 (143 for SIGTERM). An interrupted command writes no table, record or report, and `build` puts its two views in place only after both are made. The run folders that an interrupted command leaves are emptied by the next run before use.
 
 ## Results
 
@@ -47,7 +59,7 @@ The specification table has one line for each row of the specification: the row'
 
 ## Requirements
 
-- Python 3.11 or later, with `venv` and network access to PyPI for `ihp-hdl21` and `pytest`.
+- Python 3.11 or 3.12, with `venv` and network access to PyPI for `ihp-hdl21` and `pytest`. `ihp-hdl21` 7.0.0 and its `hdl21` accept no later Python, and the package needs 3.11 for `tomllib`. `make setup` takes `python3` when it is in that range, else `python3.12` or `python3.11`, or only the interpreter that `PYTHON` names, and stops with one line when none fits (`scripts/choose-python`).
 - ngspice 45 with OSDI, KLayout 0.30 with its Python module, and Magic, on `PATH`.
 - `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`.
 - `signoff`, the sign-off command of this workplace, on `PATH`. It judges DRC, LVS, extraction, the specification over corners and mismatch, the committed views and the planted faults. The project writes no check of its own for any of these, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
@@ -63,3 +75,4 @@ The specification table has one line for each row of the specification: the row'
 | `signoff/` | sign-off configurations, the locked specification and the open items |
 | `doc/` | reference manual, design review and reports |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `scripts/` | the interpreter chooser of `make setup` |
