@@ -36,7 +36,7 @@ A kit's build folder is used by one command at a time, sign-off included. Every 
 sicdsize: build/sg13g2 is in use by process 41266 (make --no-print-directory run); this command stops here rather than wait
 ```
 
-The lock is a `flock`, so the kernel drops it when the holder ends, however it ends, and nothing needs to be removed by hand. Runs that a holder started keep the lock while they live, because they may still write into the folder, so after a `kill -9` of the holder the line names it as ended and the lock goes with its last ngspice run. The commands and makes that a holder starts itself pass. The unit tests take the lock as well, so `pytest` outside make stops while a command works on `build/sg13g2`.
+The lock is a `flock`, so the kernel drops it when the holder ends, however it ends, and nothing needs to be removed by hand. Runs that a holder started keep the lock while they live, because they may still write into the folder, so after a `kill -9` of the holder the line names it as ended and the lock goes with its last ngspice run. A command or make that the holder starts itself passes. The unit tests take the lock as well, so `pytest` outside make stops while a command works on `build/sg13g2`.
 
 An interrupt (Ctrl-C, or SIGTERM) cancels the queued ngspice runs, kills the running ones and ends the command with one line and exit status 130 (143 for SIGTERM). An interrupted command writes no table, record or report, and `build` puts its two views in place only after both are made. The run folders that an interrupted command leaves are emptied by the next run before use.
 
