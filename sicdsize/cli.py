@@ -95,9 +95,9 @@ COMMANDS = {"characterise": cmd_characterise, "size": cmd_size, "build": cmd_bui
 
 def _interrupt(number, frame):
     # a second signal must not break off the cleanup of the first
-    for name in ("SIGINT", "SIGTERM"):
-        signal.signal(getattr(signal, name), signal.SIG_IGN)
-    raise KeyboardInterrupt(signal.Signals(number).name)
+    for other in (signal.SIGINT, signal.SIGTERM):
+        signal.signal(other, signal.SIG_IGN)
+    raise KeyboardInterrupt(signal.Signals(number))
 
 
 def _catch_signals():
@@ -128,8 +128,8 @@ def main(argv=None):
         return 2
     except KeyboardInterrupt as error:
         cause = error.__cause__ if isinstance(error, runner.Interrupted) else error
-        name = str(cause.args[0]) if cause.args and str(cause.args[0]).startswith("SIG") else "SIGINT"
+        number = cause.args[0] if cause.args and isinstance(cause.args[0], signal.Signals) else signal.SIGINT
         details = f"; {error}" if isinstance(error, runner.Interrupted) else ""
-        print(f"sicdsize: interrupted by {name}{details}; nothing that a later run reads was written", file=sys.stderr)
-        return 128 + getattr(signal, name)
+        print(f"sicdsize: interrupted by {number.name}{details}; nothing that a later run reads was written", file=sys.stderr)
+        return 128 + number
     return 0

@@ -28,7 +28,9 @@ class Sleeper:
             if len(self.pids()) == 3:
                 break
             time.sleep(0.05)
-        assert len(self.pids()) == 3, self.stop()
+        if len(self.pids()) != 3:
+            self.clean()
+            pytest.fail(f"{len(self.pids())} stand-in runs started, not 3")
 
     def pids(self):
         return [int(word) for word in self.notes.read_text().split()]
