@@ -24,7 +24,8 @@ $(firstword $(goals)):
 $(filter-out $(firstword $(goals)),$(goals)): $(firstword $(goals)) ; @:
 
 else
-.PHONY: all setup size build views run signoff unit report test clean extract $(addprefix build-,$(KITS)) \
+.PHONY: all setup size build views run signoff unit report test clean extract range range-records range-doc \
+  $(addprefix build-,$(KITS)) \
   $(addprefix signoff-,$(KITS)) $(addprefix report-,$(KITS)) $(addprefix extract-,$(KITS))
 
 all: build
@@ -86,8 +87,28 @@ $(addprefix report-,$(KITS)): report-%: build-%
 	$(TOOL) -m sicdsize report --kit $* --output build/$*/agreement_$*.md
 	@echo; cat build/$*/agreement_$*.md
 
+# the records of the load range and of the searched variables' bounds, each built into a folder of its own and
+# through DRC and LVS; the committed record stands for 77.5 ohm
+RANGE := r77.5=designs/sg13g2/classd_unit.toml $(foreach record,$(filter-out %.limits.toml,$(wildcard \
+  tests/cases/records/range/*.toml)),$(basename $(notdir $(record)))=$(record))
+
+range: setup
+	@failed=; for entry in $(RANGE); do \
+	  name=$${entry%%=*}; record=$${entry#*=}; echo "range: $$name from $$record"; \
+	  { $(TOOL) -m sicdsize build --kit sg13g2 --record $$record --to build/sg13g2/range/$$name && \
+	    signoff run signoff/classd_sg13g2.toml -D views=build/sg13g2/range/$$name --only drc,lvs \
+	      --out build/signoff/range/$$name; } || failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "range: failed for$$failed"; exit 1; fi
+
+range-records: setup
+	TOOL=$(TOOL) scripts/range-records
+
+range-doc: range
+	$(TOOL) scripts/range-doc
+
 test:
-	@set -e; for step in setup build unit report signoff; do \
+	@set -e; for step in setup build unit report range signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || { echo "step $$step failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	  echo "step $$step: $$(( $$(date +%s) - start )) s"; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3), from the burst stimuli tried on the signed-off cell (B1 and B2), from the review of the repairs (V5), and from the review of the equation set as built (A1 to A11). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
+This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3), from the burst stimuli tried on the signed-off cell (B1 and B2), from the review of the repairs (V3 and V5), and from the review of the equation set as built (A1 to A11). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ This table holds every finding against the plan of the class-D unit cell and its
      - medium
      - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; 0.83 to 6.16 us on the extracted cell in the sign-off run of commit 38ef032). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
      - Project row split_recovery at every corner; ``tests/test_predictions.py`` holds the sizing's prediction to the recover bench at tt; ``tests/test_recover_post.py`` for the bench's measurement.
+   * - V3
+     - The layout generator refused a record that the sizing writes. Sized at a 120 ohm load and a higher supply, the record had 3 chain stages and 4 keeper diodes of 1 by 0.5 um a side, and ``make build`` stopped with ``no room for the keeper columns between MN and the right end of the cell``. The keeper columns had one place, right of MN under MP, which only the committed cell's three small diodes fit. The refinement, which lays out the record it picks, would have stopped the same way.
+     - high
+     - The floorplan follows the record. The keeper columns stay right of MN under MP where they fit, and otherwise stand beside the power pair, clear of MP's well, reaching from rail to rail, with the channel between the rows grown where even that is short. Two DRC errors that only the larger diodes showed were mended: a gate strap over 1 um long beside the VSS tap now keeps the 0.22 um of M1.e, and the OUT line between the columns keeps Via2's end caps where the via ends it. A record that cannot be placed (keeper halves of unequal count, diodes of unequal shape) stops with one line that names the device, before any file is written, and ``sicdsize place`` and ``placement.place`` run the placement in memory for the refinement. ``--limits``, ``--record``, ``--to`` and ``--set`` size, build and report at another condition or bound without touching ``signoff/``. The committed cell is drawn exactly as before (a layout comparison of the GDS before and after gave no difference). The equation set refuses 40 ohm at the specified supply, because no keeper holds the split and leak_off's margin beside the wider pair, so that record holds its keeper by ``--set`` (``doc/range.rst``).
+     - ``make range``, which ``make test`` and so CI run: the records at 40, 77.5 and 150 ohm and at each bound of the searched variables (``tests/cases/records/range/``), each built and through ``signoff run --only drc,lvs``; ``tests/test_range.py`` (placement of every record, the keeper's place, a record that cannot be placed, no file written); ``tests/test_options.py`` (the options and their bad input, and each range record is what its command writes).
    * - V5
      - Two commands on one kit collide in its build folder. Two ``make run`` started at once from an empty ``build/`` shared ``characterise/runs``, ``staging`` and ``build/signoff``, and the first stopped with ``029_sf_temp_85/sweep.txt was not written`` because the other had emptied that run folder. ``signoff run`` reads the GDS and the netlist for minutes while a ``sicdsize build`` can rewrite them, ``signoff extract`` writes ``build/extracted/classd_unit.spice`` for either kit, and a lock that only an interrupt handler removes stays behind when its holder is killed. An interrupted characterisation went on with its queued runs for 66 s and ended in a traceback.
      - medium

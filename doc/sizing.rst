@@ -81,6 +81,9 @@ Procedure
 5. Every device on a static gate that holds the full supply alone when EN is low is drawn at the shortest length that keeps its leakage within 10 nA at the leak_off points, and widened in proportion.
 6. The late disable is sized by the edges that follow EN's rise, which must take MN back within a fraction of a period: XE1_N, XE2_P and XE3_N each drive their load with the chain's taper. The edges that follow EN's fall are slower by design, so XE2_N and XE3_P drive with the late taper (16), which still releases MN within a few nanoseconds and keeps their gate current small while the cell is parked. The weak pull-up gets the length that charges node D to half supply in the kit's number of load time constants.
 7. The keeper is the geometry and count, from the diode table, with the least supply current at the leak_off points that holds the split within the kit's band at every corner.
+8. MP is drawn at the shortest length. Where no keeper fits, the whole procedure is repeated with MP at each longer length of the leakage table in turn, widened in proportion to keep its on-resistance, and the final P stage then drives MP's larger gate area. When no length serves, the sizing stops with the nearest keeper at the shortest length and the reason at the last length tried. The on-resistance of a device longer than the shortest length is the table's, scaled by its length, and its gate charge grows with its gate area.
+
+``--set NAME=VALUE`` holds a target, the keeper's diode width, length and count or MP's length at a value inside the bounds that the refinement searches (``search`` in ``sicdsize/kits.py``). The characterisation stays that of the kit's own targets, so a held taper changes the chain but not the fitted delay and short-circuit factors. A keeper held whole is written even where it misses the band or the leakage margin, and the miss is printed.
 
 Kit targets (SG13G2)
 --------------------

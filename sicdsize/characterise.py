@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import equations, points, record, runner
 
-KEEPER_SHAPES = ((0.5, 0.5), (1.0, 0.5), (0.5, 1.0), (1.0, 1.0), (2.0, 0.5))
+KEEPER_SHAPES = ((0.5, 0.5), (1.0, 0.5), (0.5, 1.0), (1.0, 1.0), (2.0, 0.5), (2.0, 1.0))
 WEAK_LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
 LEAK_LENGTHS = (0.13, 0.18, 0.25, 0.5)
 FINGER_WIDTHS = (0.15, 0.3, 0.6, 1.2, 2.5, 5.0)
@@ -204,12 +204,14 @@ FIGURES = ("ron_n", "ron_p", "ig_n", "ig_p", *(f"iweak_{round(length * 1000)}" f
 
 
 def digest(kit):
-    """Key of the cached tables: this code, the limits, the kit, the PDK's path and every model file the decks load."""
+    """Key of the cached tables: this code, the points of the limits file with what the decks take of them, the kit,
+    the PDK's path and every model file the decks load. A limits file that differs only in what the decks do not read,
+    such as the load, shares the tables."""
     key = hashlib.sha256()
     for name in ("characterise.py", "kits.py", "points.py", "runner.py"):
         key.update(Path(__file__).parent.joinpath(name).read_bytes())
-    key.update(kit.limits.read_bytes())
-    key.update(repr(kit).encode())
+    key.update(repr([(point.name, point.condition, dict(point.params).get("fc")) for point in points.points(kit.limits)]).encode())
+    key.update(repr(kit.unsearched.elsewhere).encode())
     key.update(str(kit.pdk_root().resolve()).encode())
     for path in kit.model_files():
         key.update(str(path).encode() + b"\0" + path.read_bytes())
@@ -239,6 +241,7 @@ def store(path, key, found):
 
 def characterise(kit, say=print):
     """{point name: tables}, from the cache when neither the kit, its models nor this code has changed."""
+    kit = kit.unsearched
     chosen = points.conditions(kit.limits)
     cache = kit.build / "characterise" / "tables.json"
     key = digest(kit)

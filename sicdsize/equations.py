@@ -8,6 +8,10 @@ class SolveError(ValueError):
     pass
 
 
+class StopsShort(SolveError):
+    """A recharge whose current ends before the voltage reaches its goal."""
+
+
 def on_resistance(ron_per_um, width):
     if width <= 0:
         raise ValueError("a width must be positive")
@@ -101,7 +105,7 @@ def recharge_time(capacitance, current, v_from, v_to, steps=400):
     for index in range(steps):
         flow = current(v_from + (index + 0.5) * step)
         if not flow > 0:
-            raise SolveError(f"the charging current stops at {v_from + (index + 0.5) * step:.3f} V, short of {v_to:.3f} V")
+            raise StopsShort(f"the charging current stops at {v_from + (index + 0.5) * step:.3f} V, short of {v_to:.3f} V")
         total += capacitance * step / flow
     return total
 

@@ -50,22 +50,59 @@ class Kit:
     load_time_constants: float = 3.0
     finger_um: float = 5.0
     rms_margin: float = 1.2
+    # the keeper and MP's length, when held by --set; otherwise the sizing picks the keeper from the characterised shapes
+    # and draws MP at the shortest length
+    keeper_w: float = None
+    keeper_l: float = None
+    keeper_count: int = None
+    mp_length: float = None
+    # the bounds of the variables that the refinement searches: the targets of the equation set, the keeper's diode
+    # shape and count and MP's length. The records of tests/cases/records/range/ stand at each bound, and the layout
+    # generator places them all. MP stops at 0.25 um: at 0.5 um the final stages that its gate area needs leave no
+    # length at which XE2_P, which holds the supply alone when parked, stays within its leakage share.
+    search: tuple = (("pout_target", 0.76, 0.86), ("final_fanout", 3.0, 8.0), ("xfp_series", 0.3, 1.0),
+                     ("xfn_series", 1.0, 3.0), ("taper", 3.0, 6.0), ("keeper_w", 0.5, 2.0), ("keeper_l", 0.5, 1.0),
+                     ("keeper_count", 2, 4), ("mp_length", 0.13, 0.25))
     # wiring allowance from an extraction of a generated layout
     wire_ff: float = 4.0
     wire_fraction: float = 0.1
     out_wire_ff: float = 80.0
+    # another operating condition, another record or another folder for the views than the specification's, the
+    # committed record's and build/KIT (the options --limits, --record and --to of the command line)
+    limits_file: Path = None
+    record_file: Path = None
+    views_folder: Path = None
 
     @property
     def limits(self):
-        return ROOT / "signoff" / f"classd_{self.name}.limits.toml"
+        return self.limits_file or ROOT / "signoff" / f"classd_{self.name}.limits.toml"
 
     @property
     def record(self):
-        return ROOT / "designs" / self.name / "classd_unit.toml"
+        return self.record_file or ROOT / "designs" / self.name / "classd_unit.toml"
 
     @property
     def build(self):
+        """The kit's build folder: its lock, the characterisation and the report's runs."""
         return ROOT / "build" / self.name
+
+    @property
+    def views(self):
+        """The folder of the schematic netlist and the layout."""
+        return self.views_folder or self.build
+
+    @property
+    def unsearched(self):
+        """The same kit with every searched variable and held keeper at the kit's own value: what the characterisation
+        runs with, so that a record sized with --set reads the same tables."""
+        fields = {field.name: field for field in dataclasses.fields(self)}
+        held = [name for name, _, _ in self.search] + ["keeper_w", "keeper_l", "keeper_count", "mp_length"]
+        return dataclasses.replace(self, **{name: fields[name].default for name in held})
+
+    @property
+    def elsewhere(self):
+        """The same kit with the default paths, whatever this one was given."""
+        return dataclasses.replace(self, limits_file=None, record_file=None, views_folder=None)
 
     def pdk_root(self):
         root = os.environ.get("PDK_ROOT")

@@ -14,20 +14,49 @@ class TableError(RuntimeError):
     pass
 
 
+def changes(kit):
+    """{parameter: value} that turns the configuration's limits into the kit's, for the --at of signoff sim: parameters
+    that differ alike at every corner. Any other difference can't be given to signoff sim and is refused."""
+    ours, theirs = points.points(kit.limits), points.points(kit.elsewhere.limits)
+    if ours == theirs:
+        return {}
+    shown = kit.limits.relative_to(kits.ROOT) if kit.limits.is_relative_to(kits.ROOT) else kit.limits
+    if [(point.name, point.process, point.vdd, point.temp, point.seed) for point in ours] != \
+            [(point.name, point.process, point.vdd, point.temp, point.seed) for point in theirs]:
+        raise TableError(f"{shown}: its points differ from the specification's in more than their parameters, and the "
+                         "off bench runs through signoff sim at the specification's points")
+    moved = {key: value for mine, spec in zip(ours, theirs) for key, value in dict(mine.params).items()
+             if dict(spec.params).get(key) != value}
+    alike = all(dict(mine.params).keys() == dict(spec.params).keys() and
+                all(dict(mine.params)[key] == value for key, value in moved.items()) for mine, spec in zip(ours, theirs))
+    if not alike:
+        raise TableError(f"{shown}: a parameter differs from the specification's by corner, or is missing, and signoff "
+                         "sim sets a parameter alike at every corner")
+    return dict(sorted(moved.items()))
+
+
 def simulate(kit):
     """Run the off bench on the schematic through signoff sim; the folder that holds a run for each point."""
     config = f"signoff/classd_{kit.name}.toml"
-    done = subprocess.run(["signoff", "sim", config, "off", "--schematic"], cwd=kits.ROOT, capture_output=True, text=True,
-                          pass_fds=lock.descriptors())
-    folder = kits.ROOT / "build/signoff" / f"classd_{kit.name}.sim.off/spec/off"
+    out = kit.views / "sim.off" if kit.views != kit.build else kits.ROOT / "build/signoff" / f"classd_{kit.name}.sim.off"
+    command = ["signoff", "sim", config, "off", "--schematic"]
+    command += [word for key, value in changes(kit).items() for word in ("--at", f"{key}={value:g}")]
+    if kit.views != kit.build:
+        shown_views = kit.views.relative_to(kits.ROOT) if kit.views.is_relative_to(kits.ROOT) else kit.views
+        command += ["-D", f"views={shown_views}", "--out", str(out)]
+    done = subprocess.run(command, cwd=kits.ROOT, capture_output=True, text=True, pass_fds=lock.descriptors())
+    folder = out / "spec/off"
     if "runs in" not in done.stdout or not folder.is_dir():
         raise TableError(f"signoff sim of the off bench did not finish: {(done.stdout + done.stderr).strip()[-300:]}")
     return folder
 
 
-def read(folder, point):
-    """{figure: [values]} printed by the run at this point."""
-    log = folder / re.sub(r"[^\w.+-]", "_", point.name) / "run.log"
+def read(folder, point, moved=None):
+    """{figure: [values]} printed by the run at this point. signoff sim names a point whose parameters --at moved with
+    them after the corner."""
+    name = " ".join([point.corner, *(f"{key}={float(value)}" for key, value in (moved or {}).items()),
+                     point.name[len(point.corner):].strip()]).strip()
+    log = folder / re.sub(r"[^\w.+-]", "_", name) / "run.log"
     if not log.exists():
         raise TableError(f"no run of the off bench at {point.name}: {log} is missing")
     found = {}
@@ -48,7 +77,7 @@ def render(kit, folder):
     lines = ["| Point | Process | VDD (V) | Temp (C) | split_n, IN low / high | Supply current (nA) |", "|---|---|---:|---:|---|---:|"]
     samples = []
     for point in points.points(kit.limits):
-        found = read(folder, point)
+        found = read(folder, point, changes(kit))
         if point.seed:
             samples += found["split_n"]
             continue

@@ -135,7 +135,9 @@ def node_charges(kit, record, table):
     for device in topology.devices(record):
         kind = device.kind[0]
         if device.g not in STATIC + ("IN",) and not device.name.startswith("MB"):
-            nodes[device.g] = nodes.get(device.g, 0.0) + table[f"qg_{kind}"] * device.w * (1 + kit.wire_fraction)
+            # the gate charge grows with the gate's area, the table's being taken at the shortest length
+            area = device.w * device.l / kit.lmin
+            nodes[device.g] = nodes.get(device.g, 0.0) + table[f"qg_{kind}"] * area * (1 + kit.wire_fraction)
         if device.subckt == "classd_driver" and device.d not in ("FP", "FN") + STATIC:
             nodes[device.d] = nodes.get(device.d, 0.0) + table[f"qd_{kind}"] * device.w
     return {node: charge + kit.wire_ff * 1e-15 * table["vdd"] for node, charge in nodes.items()}
@@ -165,8 +167,8 @@ def power(kit, record, table, point):
     params = dict(point.params)
     r_load, fc, vdd = params["r_unit"], params["fc"], point.vdd
     devices = record["devices"]
-    ron_n = equations.on_resistance(table["ron_n"], devices["MN"]["w"])
-    ron_p = equations.on_resistance(table["ron_p"], devices["MP"]["w"])
+    ron_n = equations.on_resistance(table["ron_n"], devices["MN"]["w"]) * devices["MN"]["l"] / kit.lmin
+    ron_p = equations.on_resistance(table["ron_p"], devices["MP"]["w"]) * devices["MP"]["l"] / kit.lmin
     ron = (ron_n + ron_p) / 2
     edge = kit.edge_ps * 1e-12
     p_switch = equations.switching_power(node_charges(kit, record, table).values(), vdd, fc)
@@ -205,5 +207,9 @@ def predictions(kit, record, tables, split_share=None):
             if split_share is not None and row.name in SPLIT_ROWS and not point.seed and "recover_us" not in entry:
                 params = dict(point.params)
                 c_series = 1 / (2 * math.pi * params["fc"] * params["q_load"] * params["r_unit"])
-                entry["recover_us"] = round(recovery(kit, record, table, c_series, split_share) * 1e6, 3)
+                try:
+                    entry["recover_us"] = round(recovery(kit, record, table, c_series, split_share) * 1e6, 3)
+                except equations.StopsShort:
+                    # a keeper held by --set can park OUT outside the share: the split never recovers
+                    entry["recover_us"] = math.inf
     return found

@@ -24,8 +24,10 @@ def _value(value):
     raise TypeError(f"can't write {value!r}")
 
 
-def dumps(record, command):
-    lines = [f"# {topology.HEADER} --kit {record['kit']}` ({command}); change the equations or the kit's targets and size again"]
+def dumps(record, command, options=""):
+    """The record's text; options are the command's words after --kit KIT, which the first line repeats."""
+    lines = [f"# {topology.HEADER} --kit {record['kit']}{' ' + options if options else ''}` ({command}); "
+             "change the equations or the kit's targets and size again"]
     tables = []
     for key, value in record.items():
         if isinstance(value, dict):
@@ -50,8 +52,8 @@ def replace(path, text):
         partial.unlink(missing_ok=True)
 
 
-def write(path, record, command):
-    text = dumps(record, command)
+def write(path, record, command, options=""):
+    text = dumps(record, command, options)
     topology.devices(record)
     replace(path, text)
 

@@ -1,5 +1,6 @@
 """Initial sizing of classd_unit from the equation set."""
 
+import dataclasses
 import math
 
 from . import equations, points, predict, topology
@@ -8,6 +9,33 @@ from .predict import LEAK_ROWS, SPLIT_ROWS, STATIC, parked_nodes, parked_state
 
 class SizingError(RuntimeError):
     pass
+
+
+# the searched variables that are whole numbers
+COUNTS = ("keeper_count",)
+
+
+def given(kit, words):
+    """{variable: value} from NAME=VALUE words: each a variable that the kit searches, given once, inside its bounds."""
+    bounds = {name: (low, high) for name, low, high in kit.search}
+    found = {}
+    for word in words:
+        name, sign, text = word.partition("=")
+        if not sign or not name or not text:
+            raise SizingError(f"--set {word}: give NAME=VALUE")
+        if name not in bounds:
+            raise SizingError(f"--set {word}: {name} is not searched; the variables are: {', '.join(bounds)}")
+        if name in found:
+            raise SizingError(f"--set {word}: {name} is given twice")
+        try:
+            value = int(text) if name in COUNTS else float(text)
+        except ValueError:
+            raise SizingError(f"--set {word}: {text} is not a {'whole number' if name in COUNTS else 'number'}") from None
+        low, high = bounds[name]
+        if not (math.isfinite(value) and low <= value <= high):
+            raise SizingError(f"--set {word}: {name} lies from {low:g} to {high:g}")
+        found[name] = value
+    return found
 
 
 def _row(rows, name):
@@ -30,7 +58,7 @@ def _device(kit, width, length=None, finger=None):
     return {"w": width, "l": round(length or kit.lmin, 2), "ng": count}
 
 
-def _long_enough(kit, tables, leak_points, kind, width, drawn=None):
+def _long_enough(kit, tables, leak_points, kind, width, drawn=None, name="a device"):
     """A device on a static gate that holds the full supply alone when parked: the shortest length from the
     leakage table that keeps it within its share of the driver's budget, widened to keep its on-resistance."""
     drawn = drawn or kit.lmin
@@ -41,7 +69,7 @@ def _long_enough(kit, tables, leak_points, kind, width, drawn=None):
         worst = max(predict.leak(tables[point.name], kind, length, tables[point.name]["vdd"], finger) * device["w"] for point in leak_points)
         if worst <= kit.lone_leak_na * 1e-9:
             return device
-    raise SizingError(f"no length in the leakage table keeps a {width:.1f} um {kind}mos within {kit.lone_leak_na} nA")
+    raise SizingError(f"no length in the leakage table keeps {name}, a {width:.1f} um {kind}mos, within {kit.lone_leak_na} nA")
 
 
 def _log_interpolate(pairs, x):
@@ -82,7 +110,39 @@ def _inverter(kit, input_ff, typical):
     return _device(kit, kit.beta * unit), _device(kit, unit)
 
 
+def _held_shape(kit, shape):
+    """Whether a keeper diode of the table, w x l, has the width and length that --set holds."""
+    return all(held is None or math.isclose(held, float(size)) for held, size in zip((kit.keeper_w, kit.keeper_l), shape.split("x")))
+
+
+class KeeperError(SizingError):
+    pass
+
+
 def size(kit, tables, say=print):
+    """The record of the equation set. MP takes the shortest length of the leakage table at which a keeper holds the
+    split and the leakage, unless --set holds its length."""
+    characterised = sorted(next(iter(tables.values()))["keeper"])
+    if not any(_held_shape(kit, shape) for shape in characterised):
+        raise SizingError(f"no characterised keeper diode is {kit.keeper_w or 'any'} by {kit.keeper_l or 'any'} um; "
+                          f"the shapes are: {', '.join(characterised)}")
+    if kit.mp_length:
+        return _size(kit, tables, say)
+    lengths = sorted(length for length in {float(key.split("_")[1]) for key in next(iter(tables.values()))["leak"]} if length >= kit.lmin)
+    missed = []
+    for length in lengths:
+        try:
+            return _size(dataclasses.replace(kit, mp_length=length), tables, say)
+        except KeeperError as error:
+            missed.append(f"MP at {length:g} um: {error}")
+        except SizingError as error:
+            missed.append(f"MP at {length:g} um: {error}")
+            break
+        say(f"{missed[-1]}; trying the next length of the leakage table")
+    raise SizingError("no length of MP sizes the cell; " + (missed[0] if len(missed) == 1 else f"{missed[0]}, and {missed[-1]}"))
+
+
+def _size(kit, tables, say):
     rows = points.rows(kit.limits)
     pa_points = _row(rows, "pout_ratio").points
     typical = tables[pa_points[0].name] if pa_points[0].process == "tt" else next(
@@ -94,20 +154,22 @@ def size(kit, tables, say=print):
     r_target = equations.on_resistance_for(kit.pout_target, equations.edge_factor(fc, kit.edge_ps * 1e-12) ** 2, r_load)
     worst_n = max(pa_points, key=lambda point: tables[point.name]["ron_n"])
     worst_p = max(pa_points, key=lambda point: tables[point.name]["ron_p"])
+    # MP longer than the shortest length is widened in proportion, which keeps its on-resistance
+    mp_length = kit.mp_length or kit.lmin
     devices = {
         "MN": _device(kit, tables[worst_n.name]["ron_n"] / r_target),
-        "MP": _device(kit, tables[worst_p.name]["ron_p"] / r_target),
+        "MP": _device(kit, tables[worst_p.name]["ron_p"] / r_target * mp_length / kit.lmin, mp_length),
     }
 
-    # final stages, skewed for the guard time
-    final_p = devices["MP"]["w"] * (1 + kit.wire_fraction) / kit.final_fanout
+    # final stages, skewed for the guard time; each drives its power gate's area over the fanout
+    final_p = devices["MP"]["w"] * devices["MP"]["l"] / kit.lmin * (1 + kit.wire_fraction) / kit.final_fanout
     final_n = devices["MN"]["w"] * (1 + kit.wire_fraction) / kit.final_fanout
     devices["XFP_P"] = _device(kit, final_p)
     devices["XFP_N"] = devices["XFP_C"] = _device(kit, final_p * kit.xfp_series)
     devices["XFN_N"] = _device(kit, final_n)
     devices["XFN_P"] = _device(kit, final_n * kit.xfn_series)
     leak_points = [point for row in rows if row.name in LEAK_ROWS for point in row.points]
-    devices["XFN_C"] = _long_enough(kit, tables, leak_points, "p", final_n * kit.xfn_series)
+    devices["XFN_C"] = _long_enough(kit, tables, leak_points, "p", final_n * kit.xfn_series, name="XFN_C")
     devices["XFP_H"] = devices["XFN_H"] = _device(kit, kit.hold_um)
 
     # enable synchroniser: latch-size devices, since only its IN gates move at the carrier. The master's set path and
@@ -173,24 +235,34 @@ def size(kit, tables, say=print):
         device = topology.Device(name, *nets, entry["w"], entry["l"], entry["ng"])
         if device.subckt == "classd_driver" and device.g in STATIC and \
                 any(parked_state(device, parked_nodes(stages, level)) == "alone" for level in (0, 1)):
-            devices[name] = _long_enough(kit, tables, leak_points, device.kind[0], device.w, device.l)
+            devices[name] = _long_enough(kit, tables, leak_points, device.kind[0], device.w, device.l, name)
 
-    # keeper: the weakest shape and count that hold the split at every split and leakage point
+    # keeper: the weakest shape and count that hold the split at every split and leakage point, among those that
+    # --set leaves. A keeper held whole by --set is written even where it misses, with the miss said.
     split_points = [point for row in rows if row.name in SPLIT_ROWS for point in row.points if not point.seed]
+    shapes = [shape for shape in sorted(typical["keeper"]) if _held_shape(kit, shape)]
+    counts = [kit.keeper_count] if kit.keeper_count else [2, 3, 4]
+    held = bool(kit.keeper_count and kit.keeper_w and kit.keeper_l)
     options, tried = [], []
-    for shape in sorted(typical["keeper"]):
-        for count in (2, 3, 4):
+    for shape in shapes:
+        for count in counts:
             trial = {"devices": devices | {f"MB{half}{index}": _device(kit, *map(float, shape.split("x")), finger=99)
                                            for half in "PN" for index in range(1, count + 1)}}
             splits = [predict.off_state(trial, tables[point.name])[0] for point in split_points]
             leaks = [predict.off_state(trial, tables[point.name])[1] for point in leak_points]
             spread = max(abs(split - 0.5) for split in splits)
             limit = min(row.high for row in rows if row.name in LEAK_ROWS) * 1e-9
-            tried.append(f"{count} x {shape}: split {0.5 + spread:.3f}, {max(leaks) * 1e9:.0f} nA")
-            if spread <= kit.split_band and max(leaks) <= kit.leak_margin * limit:
+            # ranked by how far it misses: the split beyond its band and the leakage beyond its margin, relative
+            tried.append((max(0, spread - kit.split_band) / kit.split_band + max(0, max(leaks) / (kit.leak_margin * limit) - 1),
+                          count, f"{count} diodes of {shape} um a side, gives a split of {0.5 + spread:.3f} and {max(leaks) * 1e9:.0f} nA"))
+            if held or spread <= kit.split_band and max(leaks) <= kit.leak_margin * limit:
                 options.append((max(leaks), spread, shape, count, trial))
+            if held and not (spread <= kit.split_band and max(leaks) <= kit.leak_margin * limit):
+                say(f"keeper held by --set misses: worst split {0.5 + spread:.3f} against a band of 0.5 +- {kit.split_band}, "
+                    f"worst leakage {max(leaks) * 1e9:.0f} nA against a margin of {kit.leak_margin * limit * 1e9:.0f} nA")
     if not options:
-        raise SizingError("no keeper holds the split within the band and the leakage within its margin: " + "; ".join(tried))
+        raise KeeperError(f"no keeper holds the split within 0.5 +- {kit.split_band:g} and the leakage within "
+                          f"{kit.leak_margin * limit * 1e9:.0f} nA; the nearest, {min(tried)[2]}")
     best = min(options, key=lambda option: option[:2])
     record = best[4]
     say(f"keeper: {best[3]} diodes of {best[2]} um a side, worst split {0.5 + best[1]:.3f}, worst leakage {best[0] * 1e9:.1f} nA")

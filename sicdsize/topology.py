@@ -95,12 +95,20 @@ def load(path):
     except FileNotFoundError:
         raise RecordError(f"{path}: no sizing record; run sicdsize size") from None
     try:
-        record = tomllib.loads(text.decode())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        return loads(text.decode(), path)
+    except UnicodeDecodeError as error:
         raise RecordError(f"{path}: not a readable sizing record: {error}") from None
-    if not text.decode().startswith("# " + HEADER):
-        raise RecordError(f"{path}: a sizing record starts with the line that says it is generated")
-    devices(record, str(path))
+
+
+def loads(text, where):
+    """A record from its text; where names it in errors."""
+    try:
+        record = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{where}: not a readable sizing record: {error}") from None
+    if not text.startswith("# " + HEADER):
+        raise RecordError(f"{where}: a sizing record starts with the line that says it is generated")
+    devices(record, str(where))
     return record
 
 

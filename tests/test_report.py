@@ -251,7 +251,7 @@ def test_make_report_builds_and_writes_under_build(project):
 
 
 def test_make_test_reports_between_unit_and_signoff():
-    assert re.search(r"for step in setup build unit report signoff;", (ROOT / "Makefile").read_text())
+    assert re.search(r"for step in setup build unit report range signoff;", (ROOT / "Makefile").read_text())
 
 
 def test_readme_says_how_and_where():

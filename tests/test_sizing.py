@@ -11,11 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_committed_record_is_what_size_writes(tmp_path):
     kit = kits.kit("sg13g2")
-    output = tmp_path / "classd_unit.toml"
+    output = tmp_path.resolve() / "classd_unit.toml"
     done = subprocess.run([sys.executable, "-m", "sicdsize", "size", "--kit", kit.name, "--output", str(output)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert output.read_text() == kit.record.read_text()
+
+    # the header names the --output of this run, which the committed record's does not
+    written_first, written_rest = output.read_text().split("\n", 1)
+    first, rest = kit.record.read_text().split("\n", 1)
+    assert written_rest == rest
+    assert written_first == first.replace(f"--kit {kit.name}`", f"--kit {kit.name} --output {output}`")
 
 
 def test_record_keeps_the_parking_rules():

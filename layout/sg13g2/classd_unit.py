@@ -2,6 +2,9 @@
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sg13g2/classd_unit.py \
         -rd record=designs/sg13g2/classd_unit.toml -rd gds=build/sg13g2/classd_unit.gds
+
+With -rd place=1 in place of gds the cell is placed and drawn in memory and its report printed, and no file is
+written; with -rd record=- the record is read from standard input.
 """
 
 import importlib.util
@@ -58,6 +61,7 @@ TRUNK_MIN = 600
 KEEPER_WELL_GAP = 2200
 KEEPER_CLEAR = 500
 TAP_CLEAR = 650
+TAP_CLEAR_LONG = 690
 RAIL_CLEAR = 360
 SUPPLY_LINE = 400
 
@@ -186,7 +190,8 @@ class Zone:
 class Cell:
     def __init__(self, topology, record_path):
         try:
-            self.record = topology.load(record_path)
+            self.record = topology.loads(sys.stdin.read(), "the record on standard input") if record_path == "-" \
+                else topology.load(record_path)
             devices = {device.name: device for device in topology.devices(self.record)}
         except topology.RecordError as error:
             raise DrawError(str(error)) from None
@@ -227,6 +232,15 @@ class Cell:
                 self.pieces[name] = Transistor(self.canvas, device, supply, current, compact)
         chain = [device for device in devices.values() if device.name.startswith(("MBP", "MBN"))]
         chain.sort(key=lambda device: (device.name[:3] != "MBP", int(device.name[3:])))
+        # the columns are drawn at the first diode's pitch, as many above OUT as below
+        upper = [device for device in chain if device.name.startswith("MBP")]
+        if not upper or len(upper) != len(chain) - len(upper):
+            raise DrawError(f"{(chain or [None])[0] and chain[0].name or 'MBP1'}: the keeper needs as many diodes "
+                            f"below OUT as above it, and the record has {len(upper)} and {len(chain) - len(upper)}")
+        for device in chain:
+            if (device.w, device.l, device.ng) != (chain[0].w, chain[0].l, chain[0].ng):
+                raise DrawError(f"{device.name}: every keeper diode is drawn alike, and it is {device.w:g} by {device.l:g} um "
+                                f"where {chain[0].name} is {chain[0].w:g} by {chain[0].l:g} um")
         self.keepers = [Keeper(self.canvas, device) for device in chain]
         self.stages = sorted({int(name[2:-2]) for name in devices if name.startswith("XD")})
         self.mp, self.mn = self.pieces["MP"], self.pieces["MN"]
@@ -290,8 +304,61 @@ class Cell:
         self.power_end = max(mp_x + self.mp.width, mn_x + self.mn.width)
         centre = mn_x - self.mn.left + (self.mn.centres[0] + self.mn.centres[-1]) // 2
         self.trunk = (centre - snap(self.out_width / 2), centre - snap(self.out_width / 2) + self.out_width)
-        self.right = self.power_end
+        self.place_keepers(beside=False)
+
+    def keeper_columns(self):
+        """Width of one column's activ, the well's reach beside it, the pitch down a column and the width of both."""
+        first = self.keepers[0]
+        width = first.shape.activ[2] - first.shape.activ[0]
+        spill = -first.well_left
+        step = first.well_top + KEEPER_WELL_GAP - first.well_bottom
+        return width, spill, step, 2 * width + 4 * spill + KEEPER_WELL_GAP
+
+    def place_keepers(self, beside):
+        """The keeper columns stand right of MN under MP where they fit; otherwise they stand beside the power pair,
+        clear of MP's well, and the cell grows to the right. Sets the cell's right end and the rails' reach."""
+        self.beside = beside
+        if not beside:
+            self.right = self.power_end
+        else:
+            wells = max(device.x0 + device.shape.well[2] for device in self.rows["P"].devices)
+            left = max(wells + KEEPER_WELL_GAP, self.power_end + KEEPER_CLEAR)
+            self.right = left + self.keeper_columns()[3] - DEVICE_GAP
         self.rail_x = (-DEVICE_GAP, self.right + DEVICE_GAP)
+
+    def keeper_fits(self):
+        """None where the columns fit at the present place, else the reason."""
+        width, spill, step, _ = self.keeper_columns()
+        right_x = self.rail_x[1] - width - spill
+        left_x = right_x - width - 2 * spill - KEEPER_WELL_GAP
+        if left_x - spill < self.mn.x0 + self.mn.right + KEEPER_CLEAR:
+            return "no room between MN and the right end of the cell"
+        if self.keeper_top() > self.keeper_ceiling():
+            return "the columns reach the n-well of the P row" if not self.beside else "the columns reach the VDD rail"
+        return None
+
+    def keeper_rows(self):
+        """y of the lowest activ in the left and the right column: the lower half's last drain lands on the VSS rail,
+        clear of its tap, and every other pad stays off it."""
+        first = self.keepers[0]
+        shape = first.shape
+        source, drain = shape.height + TAP_GAP + TAP_SIDE // 2, -sum(GATE_VIA) // 2
+        # a gate strap that runs beside the tap's Metal1 for more than 1 um keeps the wider spacing of M1.e
+        clear = TAP_CLEAR if first.strap[1] - first.strap[0] <= 1000 else TAP_CLEAR_LONG
+        right_y = max(snap(sum(self.vss) / 2) + 500 + clear, self.vss[1] + RAIL_CLEAR - source)
+        left_y = max(right_y, self.vss[1] + RAIL_CLEAR - drain)
+        return left_y, right_y
+
+    def keeper_top(self):
+        half = len(self.keepers) // 2
+        return self.keeper_rows()[0] + (half - 1) * self.keeper_columns()[2] + self.keepers[0].well_top
+
+    def keeper_ceiling(self):
+        """The highest that a keeper's well may reach: below the P row's well under MP, below the VDD rail beside it."""
+        if self.beside:
+            return self.vdd[0] - RAIL_CLEAR
+        lowest = min(device.y(device.u(y)) for device in self.rows["P"].devices for y in device.shape.well[1::2])
+        return lowest - KEEPER_WELL_GAP
 
     def route(self):
         self.zones = {key: Zone(row) for key, row in self.rows.items()}
@@ -305,7 +372,7 @@ class Cell:
         for net, x in self.block.terminals():
             self.zones[HOMES.get(net, "P")].add(net, x)
         # Metal4 stays clear of the output bars and trunk, of the keeper's supply lines and of other nets' drops
-        forbidden = [(self.power_x - ROUTE, self.power_end + ROUTE), (-10 ** 9, self.rail_x[0]), (self.right, 10 ** 9)]
+        forbidden = [(self.power_x - ROUTE, 10 ** 9), (-10 ** 9, self.rail_x[0])]
         self.verticals = plan_lanes(self.zones, forbidden, self.block.terminals())
         for zone in self.zones.values():
             zone.assign()
@@ -343,13 +410,27 @@ class Cell:
         return (min(found) - BAR_STRIPE if found else feed[0], feed[1])
 
     def place_y(self):
-        rows, zones, rail = self.rows, self.zones, self.rail
         self.bar_ma = {name: self.bar_current(device) for name, device in (("MP", self.mp), ("MN", self.mn))}
         self.bar_height = {name: max(MIN_BAR, 2 * ceil_grid(current / METAL_DENSITY * 500))
                            for name, current in self.bar_ma.items()}
+        zones = self.zones
         channel = max(zones["P"].depth + ZONE_GAP + zones["N"].depth,
                       self.bar_height["MP"] + BAR_CLEAR + zones["N"].depth,
                       self.bar_height["MP"] + TRUNK_MIN + self.bar_height["MN"])
+        self.stack_rows(channel)
+        if self.keeper_fits() is None:
+            return
+
+        # beside the power pair the columns reach from rail to rail, and the channel grows where even that is short
+        self.place_keepers(beside=True)
+        self.stack_rows(channel + max(0, ceil_grid(self.keeper_top() - self.keeper_ceiling())))
+        reason = self.keeper_fits()
+        if reason:
+            raise DrawError(f"{self.keepers[0].device.name}: {len(self.keepers)} keeper diodes of "
+                            f"{self.keepers[0].device.w:g} by {self.keepers[0].device.l:g} um have no place; {reason}")
+
+    def stack_rows(self, channel):
+        rows, zones, rail = self.rows, self.zones, self.rail
         self.vss = (0, rail)
         rows["N"].y = rail + RAIL_GAP + rows["N"].height
         rows["P"].y = rows["N"].y + channel
@@ -462,22 +543,10 @@ class Cell:
         lower half on the right, from OUT down to VSS."""
         canvas, keepers, mn = self.canvas, self.keepers, self.mn
         half = len(keepers) // 2
-        shape = keepers[0].shape
-        width = shape.activ[2] - shape.activ[0]
-        spill = -keepers[0].well_left
-        step = keepers[0].well_top + KEEPER_WELL_GAP - keepers[0].well_bottom
+        width, spill, step, _ = self.keeper_columns()
         right_x = self.rail_x[1] - width - spill
         left_x = right_x - width - 2 * spill - KEEPER_WELL_GAP
-        if left_x - spill < mn.x0 + mn.right + KEEPER_CLEAR:
-            raise DrawError("no room for the keeper columns between MN and the right end of the cell")
-
-        # the lower half's last drain lands on the VSS rail, clear of its tap, and every other pad stays off it
-        source, drain = shape.height + TAP_GAP + TAP_SIDE // 2, -sum(GATE_VIA) // 2
-        right_y = max(snap(sum(self.vss) / 2) + 500 + TAP_CLEAR, self.vss[1] + RAIL_CLEAR - source)
-        left_y = max(right_y, self.vss[1] + RAIL_CLEAR - drain)
-        top = left_y + (half - 1) * step + keepers[0].well_top
-        if top > self.well[1] - KEEPER_WELL_GAP:
-            raise DrawError("the keeper columns reach the n-well of the P row")
+        left_y, right_y = self.keeper_rows()
         pads = []
         for column, (x, y) in enumerate(((left_x, left_y), (right_x, right_y))):
             for index, keeper in enumerate(keepers[column * half:(column + 1) * half]):
@@ -495,7 +564,9 @@ class Cell:
                 for net, pad in ((keeper.device.s, source), (keeper.device.d, drain)) if net == "OUT"]
         for x, y in ends:
             canvas.box("Metal2", min(x, gap_x) - PAD_STRIPE, y - PAD_STRIPE, max(x, gap_x) + PAD_STRIPE, y + PAD_STRIPE)
-        low, high = min([out_y] + [y for _, y in ends]), max([out_y] + [y for _, y in ends])
+        # the via down from the feed keeps its end caps where it ends the line
+        low = min([out_y - PAD + PAD_STRIPE] + [y for _, y in ends])
+        high = max([out_y + PAD - PAD_STRIPE] + [y for _, y in ends])
         canvas.box("Metal2", gap_x - PAD_STRIPE, low - PAD_STRIPE, gap_x + PAD_STRIPE, high + PAD_STRIPE)
         canvas.box("Metal3", mn.drain_span()[1] - 1000, out_y - 150, gap_x + PAD, out_y + 150)
         canvas.via(2, gap_x, out_y)
@@ -546,6 +617,9 @@ class Cell:
         ]
         for device in (self.mp, self.mn):
             lines += self.power_report(device)
+        first = self.keepers[0].device
+        lines.append(f"keeper: {len(self.keepers) // 2} diodes of {first.w:g} by {first.l:g} um a side, in two columns "
+                     + ("beside the power pair" if self.beside else "right of MN under MP"))
         print("\n".join(lines))
 
     def power_report(self, device):
@@ -660,13 +734,15 @@ def write(layout, top, path):
 
 def main():
     given = globals()
-    missing = [name for name in ("record", "gds") if not given.get(name)]
+    placing = given.get("place") == "1"
+    missing = [name for name in ("record", "gds") if not given.get(name) and not (name == "gds" and placing)]
     if missing:
-        raise DrawError(f"give {' and '.join(missing)} with -rd record=RECORD -rd gds=GDS")
+        raise DrawError(f"give {' and '.join(missing)} with -rd record=RECORD -rd gds=GDS, or -rd place=1 in place of gds")
     cell = Cell(load_topology(), given["record"])
     cell.draw()
     cell.report()
-    write(cell.layout, cell.top, given["gds"])
+    if not placing:
+        write(cell.layout, cell.top, given["gds"])
 
 
 try:

@@ -408,6 +408,9 @@ class Keeper:
         self.well_bottom = well[1] - activ[1]
         spill = (self.tap_width - (activ[2] - activ[0])) // 2
         self.well_left = min(well[0] - activ[0], -spill - 240)
+        drains = self.shape.strips[1::2]
+        self.strap = (min(self.contact_x[0] - 50, drains[0][0], self.link_x - PAD),
+                      max(self.contact_x[-1] + 210, drains[-1][2], self.link_x + PAD))
 
     def draw(self, canvas, x0, y0):
         """Draw with the activ's lower left corner at (x0, y0); returns the Metal2 pads of the source (top) and drain (bottom)."""
@@ -433,9 +436,7 @@ class Keeper:
         canvas.box("GatPoly", dx + bar_left, y0 - POLY_BAR[0], dx + bar_right, y0 - POLY_BAR[1])
         for x in self.contact_x:
             canvas.box("Cont", dx + x, y0 - GATE_CONTACT[0], dx + x + 160, y0 - GATE_CONTACT[1])
-        drains = shape.strips[1::2]
-        metal_left = min(self.contact_x[0] - 50, drains[0][0], self.link_x - PAD)
-        metal_right = max(self.contact_x[-1] + 210, drains[-1][2], self.link_x + PAD)
+        metal_left, metal_right = self.strap
         canvas.box("Metal1", dx + metal_left, y0 - GATE_METAL1[0], dx + metal_right, y0 - GATE_METAL1[1])
 
         # one pad each for the source and the drain net

@@ -15,7 +15,7 @@ These commands start from a fresh clone and do their own set-up, including the v
 ```
 make run            # size, build and sign off the SG13G2 cell (KIT=sg13g2 is the default)
 make report         # build every kit and compare its record's predictions with ngspice runs of the schematic
-make test           # build every kit, run the unit tests, the agreement report and every sign-off run
+make test           # build every kit, run the unit tests, the agreement report, the load range and every sign-off run
 ```
 
 | Command | Time on two cores | Run that measured it |
@@ -23,10 +23,13 @@ make test           # build every kit, run the unit tests, the agreement report 
 | `make run` | 13 min | a fresh clone of 353234f with an empty HOME, 757 s |
 | `make test` | 15 min | `.ci/run` on a fresh clone of 353234f with an empty HOME, 856 s: setup 36 s, build 4 s, unit tests 154 s with the characterisation, report 41 s, signoff 621 s |
 | `make report` | 2 min | a fresh clone of 353234f with an empty HOME, 137 s, of which 105 s for `sicdsize report` itself, characterisation included |
+| `make range` | 2 min | `make range` on the work tree of the commit that added it, from an empty `build/sg13g2/range/`, 129 s |
+
+The run of `make test` on 353234f had no range step yet; `make range` was timed on its own.
 
 Each run was held to two cores with `taskset`. The runs of `make run` and `make test` on 353234f were made at the same time, each on two cores of its own; the run of `make report` was made alone. Most of the time goes to `signoff run`, which prints one line as each check ends and stays silent for several minutes while the benches run at every corner. `make run` ends by printing the specification table and the path of the report.
 
-The individual steps are `make build`, `make report`, `make signoff`, `make extract` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build|report --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well. `make extract` runs `signoff extract` into `build/<kit>/extracted/`, because the cell has one name on both kits and `signoff extract` on its own writes `build/extracted/` for either.
+The individual steps are `make build`, `make report`, `make range`, `make signoff`, `make extract` and the tool itself, which is run from the repository's root as `.venvs/tool/bin/python -m sicdsize characterise|size|build|place|report --kit sg13g2` after `make setup`. The package has no dependencies of its own, so any Python 3.11 or later serves as well. `make extract` runs `signoff extract` into `build/<kit>/extracted/`, because the cell has one name on both kits and `signoff extract` on its own writes `build/extracted/` for either.
 
 ### One command at a time
 
@@ -39,6 +42,21 @@ sicdsize: build/sg13g2 is in use by process 41266 (make --no-print-directory run
 The lock is a `flock`, so the kernel drops it when the holder ends, however it ends, and nothing needs to be removed by hand. Runs that a holder started keep the lock while they live, because they may still write into the folder, so after a `kill -9` of the holder the line names it as ended and the lock goes with its last ngspice run. A command or make that the holder starts itself passes. The unit tests take the lock as well, so `pytest` outside make stops while a command works on `build/sg13g2`.
 
 An interrupt (Ctrl-C, or SIGTERM) cancels the queued ngspice runs, kills the running ones and ends the command with one line and exit status 130 (143 for SIGTERM). An interrupted command writes no table, record or report, and `build` puts its two views in place only after both are made. The run folders that an interrupted command leaves are emptied by the next run before use.
+
+### Other loads and other records
+
+The specification's limits file in `signoff/` is a locked copy, so another operating condition is given to the tool as a file of the same form, and another record and its views go to folders of their own:
+
+```
+python -m sicdsize size --kit sg13g2 --limits my.limits.toml --output my.toml [--set NAME=VALUE ...]
+python -m sicdsize place --kit sg13g2 --record my.toml
+python -m sicdsize build --kit sg13g2 --record my.toml --to build/sg13g2/my
+python -m sicdsize report --kit sg13g2 --limits my.limits.toml --record my.toml --to build/sg13g2/my --output my.md
+```
+
+`--limits` is taken by `characterise`, `size` and `report`, `--record` by `build`, `place` and `report`, and `--to` by `build` and `report`. `--set` holds one of the variables that the refinement will search (`search` in `sicdsize/kits.py`: the pout target, the final fanout, the two series factors, the taper, the keeper's diode width, length and count, and MP's length) at a value inside its bounds. A keeper held whole by `--set` is written even where it misses its split band or its share of leak_off, with a line that says so. The characterisation is shared by every limits file with the same points, supplies, temperatures and carrier, whatever the load. `report --limits` runs the off bench through `signoff sim` with the changed parameters given by `--at`, so it takes only a limits file whose parameters differ from the specification's alike at every corner. `place` runs the layout generator's placement in memory and writes no file, and `build` runs it before writing anything, so a record that cannot be placed stops with one line that names the device and the reason. A command given an option that it does not take, a missing or unreadable file, and a value outside its bounds end in one line as well.
+
+`make range` builds the records of `tests/cases/records/range/` and the committed record into `build/sg13g2/range/<record>/` and runs `signoff run signoff/classd_sg13g2.toml -D views=... --only drc,lvs` on each; `make test` runs it, so a floorplan that breaks one size fails CI. `make range-doc` then writes `doc/range.rst` with the pa and off benches at tt on each record's schematic, and `make range-records` writes the records and their limits files again (`scripts/range-records`).
 
 ## Results
 
@@ -75,4 +93,4 @@ The specification table has one line for each row of the specification: the row'
 | `signoff/` | sign-off configurations, the locked specification and the open items |
 | `doc/` | reference manual, design review and reports |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `scripts/` | the interpreter chooser of `make setup` |
+| `scripts/` | the interpreter chooser of `make setup`, and the generators of the range records and of `doc/range.rst` |
