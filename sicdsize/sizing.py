@@ -138,7 +138,8 @@ def size(kit, tables, say=print):
         except SizingError as error:
             missed.append(f"MP at {length:g} um: {error}")
             break
-        say(f"{missed[-1]}; trying the next length of the leakage table")
+        if length != lengths[-1]:
+            say(f"{missed[-1]}; trying the next length of the leakage table")
     raise SizingError("no length of MP sizes the cell; " + (missed[0] if len(missed) == 1 else f"{missed[0]}, and {missed[-1]}"))
 
 
@@ -241,7 +242,8 @@ def _size(kit, tables, say):
     # --set leaves. A keeper held whole by --set is written even where it misses, with the miss said.
     split_points = [point for row in rows if row.name in SPLIT_ROWS for point in row.points if not point.seed]
     shapes = [shape for shape in sorted(typical["keeper"]) if _held_shape(kit, shape)]
-    counts = [kit.keeper_count] if kit.keeper_count else [2, 3, 4]
+    low, high = next((low, high) for name, low, high in kit.search if name == "keeper_count")
+    counts = [kit.keeper_count] if kit.keeper_count else range(low, high + 1)
     held = bool(kit.keeper_count and kit.keeper_w and kit.keeper_l)
     options, tried = [], []
     for shape in shapes:

@@ -232,11 +232,7 @@ class Cell:
                 self.pieces[name] = Transistor(self.canvas, device, supply, current, compact)
         chain = [device for device in devices.values() if device.name.startswith(("MBP", "MBN"))]
         chain.sort(key=lambda device: (device.name[:3] != "MBP", int(device.name[3:])))
-        # the columns are drawn at the first diode's pitch, as many above OUT as below
-        upper = [device for device in chain if device.name.startswith("MBP")]
-        if not upper or len(upper) != len(chain) - len(upper):
-            raise DrawError(f"{(chain or [None])[0] and chain[0].name or 'MBP1'}: the keeper needs as many diodes "
-                            f"below OUT as above it, and the record has {len(upper)} and {len(chain) - len(upper)}")
+        # the columns are drawn at the first diode's pitch; topology.devices holds the halves matched
         for device in chain:
             if (device.w, device.l, device.ng) != (chain[0].w, chain[0].l, chain[0].ng):
                 raise DrawError(f"{device.name}: every keeper diode is drawn alike, and it is {device.w:g} by {device.l:g} um "
