@@ -73,10 +73,10 @@ def _views(kit, path, folder, staging, python, environment):
     made = {view: staging / name for view, name in views.items()}
     _say(f"netlist: {report.shown(folder / views['netlist'])}")
     _tool("the netlist writer sicdsize/generators/classd_hdl21.py",
-          [str(python), "sicdsize/generators/classd_hdl21.py", "--kit", kit.name, str(path.resolve()), str(made["netlist"])])
+          [str(python), "sicdsize/generators/classd_hdl21.py", "--kit", kit.name, str(report.shown(path)), str(made["netlist"])])
     _say(f"layout: {report.shown(folder / views['layout'])}")
     _tool(f"the layout generator layout/{kit.name}/classd_unit.py",
-          ["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", f"record={path.resolve()}",
+          ["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", f"record={report.shown(path)}",
            "-rd", f"gds={made['layout']}"], environment)
     for view, name in views.items():
         if not made[view].is_file() or not made[view].stat().st_size:

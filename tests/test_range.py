@@ -112,3 +112,11 @@ def test_off_run_is_read_from_the_folder_that_signoff_sim_names_with_the_moved_l
     assert offstate.read(tmp_path, point, {"r_unit": 150})["leak_na"] == [9.8]
     with pytest.raises(offstate.TableError, match="tt_temp_27/run.log is missing"):
         offstate.read(tmp_path, point)
+
+
+def test_netlist_names_its_record_from_the_project_root(project):
+    done = project.sicdsize("build", "--kit", "sg13g2")
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlist = (project.root / "build/sg13g2/classd_unit.spice").read_text()
+    assert netlist.split("\n")[1] == "* from designs/sg13g2/classd_unit.toml; generated, not edited"
+    assert netlist == (ROOT / "views/sg13g2/classd_unit.spice").read_text()
