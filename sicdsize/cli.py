@@ -50,12 +50,7 @@ def cmd_build(kit, args):
     python = kits.ROOT / kit.venv / "bin" / "python"
     if not python.exists():
         raise kits.KitError(f"{kit.venv} is missing: run make setup")
-    if shutil.which("klayout") is None:
-        raise kits.KitError("klayout is not on PATH")
-    environment = os.environ | {"KLAYOUT_PATH": str(kit.pdk_root() / kit.pdk / "libs.tech/klayout")}
-
-    # a record that cannot be placed stops here, before any file is written
-    placement.place(kit, path.read_text())
+    kit.pdk_root()  # the kit is checked before the staging folder is made
 
     # both views are made aside and put in place together, so a failed build leaves no mixed pair
     staging = folder / "staging"
@@ -63,21 +58,21 @@ def cmd_build(kit, args):
         shutil.rmtree(staging)
     staging.mkdir(parents=True)
     try:
-        _views(kit, path, folder, staging, python, environment)
+        _views(kit, path, folder, staging, python)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
 
 
-def _views(kit, path, folder, staging, python, environment):
+def _views(kit, path, folder, staging, python):
     views = {"netlist": "classd_unit.spice", "layout": "classd_unit.gds"}
     made = {view: staging / name for view, name in views.items()}
+
+    # the layout first: a record that it cannot place stops the build in one line before any view is written
+    _say(f"layout: {report.shown(folder / views['layout'])}")
+    _say(placement.place(kit, path.read_text(), gds=made["layout"]).report.rstrip())
     _say(f"netlist: {report.shown(folder / views['netlist'])}")
     _tool("the netlist writer sicdsize/generators/classd_hdl21.py",
           [str(python), "sicdsize/generators/classd_hdl21.py", "--kit", kit.name, str(report.shown(path)), str(made["netlist"])])
-    _say(f"layout: {report.shown(folder / views['layout'])}")
-    _tool(f"the layout generator layout/{kit.name}/classd_unit.py",
-          ["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", f"record={report.shown(path)}",
-           "-rd", f"gds={made['layout']}"], environment)
     for view, name in views.items():
         if not made[view].is_file() or not made[view].stat().st_size:
             raise kits.KitError(f"the {view} was not written: {report.shown(made[view])} is missing or empty")
@@ -87,9 +82,9 @@ def _views(kit, path, folder, staging, python, environment):
         os.replace(staging / name, folder / name)
 
 
-def _tool(what, command, environment=None):
+def _tool(what, command):
     """Runs a generator from the project's root; its own messages go straight through."""
-    done = subprocess.run(command, cwd=kits.ROOT, env=environment, pass_fds=lock.descriptors())
+    done = subprocess.run(command, cwd=kits.ROOT, pass_fds=lock.descriptors())
     if done.returncode:
         raise ToolError(f"{what} failed with exit code {done.returncode}")
 

@@ -96,8 +96,7 @@ class Kit:
         """The same kit with every searched variable and held keeper at the kit's own value: what the characterisation
         runs with, so that a record sized with --set reads the same tables."""
         fields = {field.name: field for field in dataclasses.fields(self)}
-        held = [name for name, _, _ in self.search] + ["keeper_w", "keeper_l", "keeper_count", "mp_length"]
-        return dataclasses.replace(self, **{name: fields[name].default for name in held})
+        return dataclasses.replace(self, **{name: fields[name].default for name, _, _ in self.search})
 
     @property
     def elsewhere(self):

@@ -26,14 +26,16 @@ class Placement:
         return self.width_um * self.height_um
 
 
-def place(kit, found, command="sicdsize place"):
-    """Places and draws the record in memory with the kit's layout generator. A record that cannot be placed raises
-    PlaceError with the generator's one line, which names the device and the reason."""
+def place(kit, found, command="sicdsize place", gds=None):
+    """Places and draws the record in memory with the kit's layout generator, and writes the layout to gds when one is
+    given. A record that cannot be placed raises PlaceError with the generator's one line, which names the device and
+    the reason, and no file is written."""
     if shutil.which("klayout") is None:
         raise PlaceError("klayout is not on PATH")
     text = record.dumps(found, command) if isinstance(found, dict) else found
     environment = os.environ | {"KLAYOUT_PATH": str(kit.pdk_root() / kit.pdk / "libs.tech/klayout")}
-    done = subprocess.run(["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", "record=-", "-rd", "place=1"],
+    done = subprocess.run(["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", "record=-",
+                           "-rd", f"gds={gds}" if gds else "place=1"],
                           cwd=kits.ROOT, env=environment, input=text, capture_output=True, text=True,
                           pass_fds=lock.descriptors())
     said = [line for line in done.stderr.splitlines() if line.startswith("error: ")]

@@ -54,7 +54,7 @@ python -m sicdsize build --kit sg13g2 --record my.toml --to build/sg13g2/my
 python -m sicdsize report --kit sg13g2 --limits my.limits.toml --record my.toml --to build/sg13g2/my --output my.md
 ```
 
-`--limits` is taken by `characterise`, `size` and `report`, `--record` by `build`, `place` and `report`, and `--to` by `build` and `report`. `--set` holds one of the variables that the refinement will search (`search` in `sicdsize/kits.py`: the pout target, the final fanout, the two series factors, the taper, the keeper's diode width, length and count, and MP's length) at a value inside its bounds. A keeper held whole by `--set` is written even where it misses its split band or its share of leak_off, with a line that says so. The characterisation is shared by every limits file with the same points, supplies, temperatures and carrier, whatever the load. `report --limits` runs the off bench through `signoff sim` with the changed parameters given by `--at`, so it takes only a limits file whose parameters differ from the specification's alike at every corner. `place` runs the layout generator's placement in memory and writes no file, and `build` runs it before writing anything, so a record that cannot be placed stops with one line that names the device and the reason. A command given an option that it does not take, a missing or unreadable file, and a value outside its bounds end in one line as well.
+`--limits` is taken by `characterise`, `size` and `report`, `--record` by `build`, `place` and `report`, and `--to` by `build` and `report`. `--set` holds one of the variables that the refinement will search (`search` in `sicdsize/kits.py`: the pout target, the final fanout, the two series factors, the taper, the keeper's diode width, length and count, and MP's length) at a value inside its bounds. A keeper held whole by `--set` is written even where it misses its split band or its share of leak_off, with a line that says so. The characterisation is shared by every limits file with the same points, supplies, temperatures and carrier, whatever the load. `report --limits` runs the off bench through `signoff sim` with the changed parameters given by `--at`, so it takes only a limits file whose parameters differ from the specification's alike at every corner. `place` runs the layout generator's placement in memory and writes no file, and `build` draws the layout through the same function before it writes the netlist, so a record that cannot be placed stops with one line that names the device and the reason, and no view is written. A command given an option that it does not take, a missing or unreadable file, and a value outside its bounds end in one line as well.
 
 `make range` builds the records of `tests/cases/records/range/` and the committed record into `build/sg13g2/range/<record>/` and runs `signoff run signoff/classd_sg13g2.toml -D views=... --only drc,lvs` on each; `make test` runs it, so a floorplan that breaks one size fails CI. `make range-doc` then writes `doc/range.rst` with the pa and off benches at tt on each record's schematic, and `make range-records` writes the records and their limits files again (`scripts/range-records`).
 
