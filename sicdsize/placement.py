@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 
 from . import kits, lock, record
 
@@ -33,11 +34,16 @@ def place(kit, found, command="sicdsize place", gds=None):
     if shutil.which("klayout") is None:
         raise PlaceError("klayout is not on PATH")
     text = record.dumps(found, command) if isinstance(found, dict) else found
-    environment = os.environ | {"KLAYOUT_PATH": str(kit.pdk_root() / kit.pdk / "libs.tech/klayout")}
-    done = subprocess.run(["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", "record=-",
-                           "-rd", f"gds={gds}" if gds else "place=1"],
-                          cwd=kits.ROOT, env=environment, input=text, capture_output=True, text=True,
-                          pass_fds=lock.descriptors())
+    # the kit's PCell library writes its preprocessed modules under fixed names into the temporary folder and removes
+    # them again, so two runs that share one lose the library; each run gets a folder of its own, as its KLayout home
+    # too, so that nothing depends on HOME
+    with tempfile.TemporaryDirectory(prefix="klayout-") as folder:
+        environment = os.environ | {"KLAYOUT_PATH": str(kit.pdk_root() / kit.pdk / "libs.tech/klayout"),
+                                    "KLAYOUT_HOME": folder, "TMPDIR": folder}
+        done = subprocess.run(["klayout", "-zz", "-r", f"layout/{kit.name}/classd_unit.py", "-rd", "record=-",
+                               "-rd", f"gds={gds}" if gds else "place=1"],
+                              cwd=kits.ROOT, env=environment, input=text, capture_output=True, text=True,
+                              pass_fds=lock.descriptors())
     said = [line for line in done.stderr.splitlines() if line.startswith("error: ")]
     if said:
         raise PlaceError(f"the record cannot be placed: {said[-1][len('error: '):]}")

@@ -1,5 +1,7 @@
 import dataclasses
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -120,3 +122,14 @@ def test_netlist_names_its_record_from_the_project_root(project):
     netlist = (project.root / "build/sg13g2/classd_unit.spice").read_text()
     assert netlist.split("\n")[1] == "* from designs/sg13g2/classd_unit.toml; generated, not edited"
     assert netlist == (ROOT / "views/sg13g2/classd_unit.spice").read_text()
+
+
+def test_placements_at_once_with_an_empty_home_all_place(tmp_path):
+    home = tmp_path / "home"
+    home.mkdir()
+    script = "from sicdsize import kits, placement; kit = kits.kit('sg13g2'); placement.place(kit, kit.record.read_text())"
+    runs = [subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, env=os.environ | {"HOME": str(home)},
+                             stderr=subprocess.PIPE, text=True) for _ in range(6)]
+    errors = [run.communicate()[1] for run in runs]
+    assert all(run.returncode == 0 for run in runs), errors
+    assert not any(home.iterdir())
