@@ -24,7 +24,7 @@ $(firstword $(goals)):
 $(filter-out $(firstword $(goals)),$(goals)): $(firstword $(goals)) ; @:
 
 else
-.PHONY: all setup size build views run signoff unit report test clean extract range range-records range-doc \
+.PHONY: all setup size build views run signoff unit report test clean extract range range-records range-doc stress-doc \
   $(addprefix build-,$(KITS)) \
   $(addprefix signoff-,$(KITS)) $(addprefix report-,$(KITS)) $(addprefix extract-,$(KITS))
 
@@ -106,6 +106,10 @@ range-records: setup
 
 range-doc: range
 	$(TOOL) scripts/range-doc
+
+# the tables of doc/stress.rst, from the stress runs of the last sign-off run
+stress-doc:
+	$(TOOL) scripts/stress-doc
 
 test:
 	@set -e; for step in setup build unit report range signoff; do \

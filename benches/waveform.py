@@ -1,5 +1,7 @@
+import array
 import math
 import os
+import sys
 
 
 class WaveformError(Exception):
@@ -64,3 +66,52 @@ def crossing(times, values, level, rising, after):
         if (before < 0 <= now) if rising else (before > 0 >= now):
             return times[index - 1] + (times[index] - times[index - 1]) * before / (before - now)
     return None
+
+
+def read_raw(path, names):
+    """The scale and the named vectors of an ngspice binary raw file of one real plot, as lists."""
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path} is not an ngspice binary raw file")
+    lines = data[:marker].decode(errors="replace").splitlines()
+
+    fields = {}
+    variables = []
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            variables = [entry.split() for entry in lines[number + 1:]]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    if fields.get("flags", "").split()[:1] != ["real"]:
+        raise WaveformError(f"{path} holds a plot with flags {fields.get('flags')!r}, not a real one")
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path} does not give its number of variables and points") from None
+    if len(variables) != count or any(len(entry) < 2 or entry[0] != str(place) for place, entry in enumerate(variables)):
+        raise WaveformError(f"{path} lists {len(variables)} variables in a garbled table, not {count}")
+    if points < 2:
+        raise WaveformError(f"{path} holds fewer than two samples")
+
+    values = array.array("d")
+    body = data[marker + len("Binary:\n"):]
+    if len(body) != count * points * values.itemsize:
+        raise WaveformError(f"{path} holds {len(body)} bytes of samples, not {count * points * values.itemsize}")
+    values.frombytes(body)
+    if sys.byteorder != "little":
+        values.byteswap()
+
+    places = {entry[1].lower(): place for place, entry in enumerate(variables)}
+    missing = [name for name in names if name.lower() not in places]
+    if missing:
+        raise WaveformError(f"{path} has no vector {', '.join(missing)}")
+    times = values[0::count].tolist()
+    if not all(map(math.isfinite, values)):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise WaveformError(f"{path} goes back in time")
+    return times, {name: values[places[name.lower()]::count].tolist() for name in names}

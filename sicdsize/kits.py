@@ -29,6 +29,8 @@ class Kit:
     venv: str
     hdl21_package: str
     osdi: tuple = ()
+    # largest voltage across any terminal pair that the transistor models allow (VDS_MAX and its kin)
+    vmax: float = None
     # design targets of the equation set
     pout_target: float = 0.78
     edge_ps: float = 50.0
@@ -154,7 +156,7 @@ KITS = {
     "sg13g2": Kit(
         name="sg13g2", signoff_kit="ihp-sg13g2", pdk="ihp-sg13g2",
         nmos="sg13_lv_nmos", pmos="sg13_lv_pmos", lmin=0.13, wmin=0.15, grid=0.005,
-        venv=".venvs/ihp", hdl21_package="ihp-hdl21",
+        venv=".venvs/ihp", hdl21_package="ihp-hdl21", vmax=1.6,
         osdi=tuple(f"ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")),
     ),
 }

@@ -171,7 +171,7 @@ def _size(kit, tables, say):
     devices["XFN_P"] = _device(kit, final_n * kit.xfn_series)
     leak_points = [point for row in rows if row.name in LEAK_ROWS for point in row.points]
     devices["XFN_C"] = _long_enough(kit, tables, leak_points, "p", final_n * kit.xfn_series, name="XFN_C")
-    devices["XFP_H"] = devices["XFN_H"] = _device(kit, kit.hold_um)
+    devices["XFP_H"] = devices["XFN_H"] = devices["XFP_R"] = _device(kit, kit.hold_um)
 
     # enable synchroniser: latch-size devices, since only its IN gates move at the carrier. The master's set path and
     # the slave's reset pull-down are twice that, and the IN gates off the set paths are the smallest. The slave's
@@ -214,7 +214,7 @@ def _size(kit, tables, say):
     # MN back within a fraction of a period and drive with the chain's taper; the edges that follow EN's fall
     # drive with the slower late taper, which also keeps the gate current of the devices that are on while parked.
     enlb_ff = (devices["XFP_C"]["w"] + devices["XFP_H"]["w"] + devices["XM_NL"]["w"]) * cap_n + devices["XM_PL"]["w"] * cap_p
-    enl_ff = devices["XFN_C"]["w"] * cap_p + devices["XFN_H"]["w"] * cap_n
+    enl_ff = devices["XFN_C"]["w"] * cap_p + (devices["XFN_H"]["w"] + devices["XFP_R"]["w"]) * cap_n
     devices["XE3_N"] = _inverter(kit, enl_ff / kit.taper, typical)[1]
     devices["XE3_P"] = _inverter(kit, enl_ff / kit.late_taper, typical)[0]
     xe3_ff = devices["XE3_P"]["w"] * cap_p + devices["XE3_N"]["w"] * cap_n

@@ -47,6 +47,8 @@ FIXED = {
     "XFP_H": ("classd_driver", "pmos", "GP", "ENLB", "VDD", "VDD"),
     "XFP_N": ("classd_driver", "nmos", "GP", "C", "FP", "VSS"),
     "XFP_C": ("classd_driver", "nmos", "FP", "ENLB", "VSS", "VSS"),
+    # holds FP at VSS while parked, where the fall of ENLB would leave it below VSS under XFP_N
+    "XFP_R": ("classd_driver", "nmos", "FP", "ENL", "VSS", "VSS"),
     # final n stage nor2(C, ENL)
     "XFN_C": ("classd_driver", "pmos", "FN", "ENL", "VDD", "VDD"),
     "XFN_P": ("classd_driver", "pmos", "GN", "C", "FN", "VDD"),

@@ -74,7 +74,7 @@ INPUT = [("XG_PB", "XG_NB"), ("XG_PA", "XG_NA")]
 HOMES = {"EN": "N", "IN": "N"}
 ENABLE = [("XE1_P", "XE1_N"), ("XE2_P", "XE2_N"), ("XE3_P", "XE3_N")]
 FINAL_P = ["XFN_C", "XFN_P", "XFP_H", "XFP_P"]
-FINAL_N = ["XFP_C", "XFP_N", "XFN_H", "XFN_N"]
+FINAL_N = ["XFP_R", "XFP_C", "XFP_N", "XFN_H", "XFN_N"]
 
 
 def load_topology():

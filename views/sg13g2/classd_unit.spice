@@ -145,6 +145,11 @@ xXFP_C
 + sg13_lv_nmos
 + w='30.59u' l='0.13u' ng='7' m='1' 
 
+xXFP_R
++ FP ENL VSS VSS 
++ sg13_lv_nmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
 xXFN_C
 + FN ENL VDD VDD 
 + sg13_lv_pmos
@@ -183,17 +188,17 @@ xXE2_P
 xXE2_N
 + ENLB D VSS VSS 
 + sg13_lv_nmos
-+ w='0.84u' l='0.13u' ng='1' m='1' 
++ w='0.85u' l='0.13u' ng='1' m='1' 
 
 xXE3_P
 + ENL ENLB VDD VDD 
 + sg13_lv_pmos
-+ w='1.86u' l='0.13u' ng='1' m='1' 
++ w='1.88u' l='0.13u' ng='1' m='1' 
 
 xXE3_N
 + ENL ENLB VSS VSS 
 + sg13_lv_nmos
-+ w='3.72u' l='0.13u' ng='1' m='1' 
++ w='3.75u' l='0.13u' ng='1' m='1' 
 
 xXD1_P
 + N2 N1 VDD VDD 

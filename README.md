@@ -58,6 +58,10 @@ python -m sicdsize report --kit sg13g2 --limits my.limits.toml --record my.toml 
 
 `make range` builds the records of `tests/cases/records/range/` and the committed record into `build/sg13g2/range/<record>/` and runs `signoff run signoff/classd_sg13g2.toml -D views=... --only drc,lvs` on each; `make test` runs it, so a floorplan that breaks one size fails CI. `make range-doc` then writes `doc/range.rst` with the pa and off benches at tt on each record's schematic, and `make range-records` writes the records and their limits files again (`scripts/range-records`).
 
+### Device voltages
+
+The sign-off runs the stress bench (`benches/stress.py`) at every corner: the pa, wake, disable and burst stimuli on the extracted cell, with the largest voltage across each terminal pair of every transistor of the netlist. The rows device_vmax (1.6 V at tt, slow_hot, sf and fs) and device_vmax_fast_cold (1.76 V) judge it, and are still missed, so they stand in `signoff/pending` and the verdict is `SIGNOFF OPEN`. Each corner's run folder, `build/signoff/classd_sg13g2/spec/stress/<corner>/`, holds `stress.txt` with every device. `make stress-doc` writes the tables of `doc/stress.rst` from them after `make signoff-sg13g2`, and `scripts/soa-compare` sets the bench beside the models' own check (SWSOA=1) on one stimulus.
+
 ## Results
 
 | Result | Where |
@@ -68,6 +72,7 @@ python -m sicdsize report --kit sg13g2 --limits my.limits.toml --record my.toml 
 | verdict of every check, with its figures | `build/signoff/classd_sg13g2/report.json` |
 | specification table | `build/signoff/classd_sg13g2/spec/table.md`, and every value at every point in `spec/values.csv` |
 | decks and logs of each run | `build/signoff/classd_sg13g2/` |
+| voltage of every device at each corner | `build/signoff/classd_sg13g2/spec/stress/<corner>/stress.txt`; tables in `doc/stress.rst` |
 | agreement of the predictions with ngspice | `doc/agreement_sg13g2.md` (committed) from `.venvs/tool/bin/python -m sicdsize report --kit sg13g2`; `build/sg13g2/agreement_sg13g2.md` from `make report` and `make test` |
 | runs of the agreement report | `build/sg13g2/report/runs/` (R_on and driver power), `build/signoff/classd_sg13g2.sim.off/spec/off/` (off bench) |
 
@@ -93,4 +98,4 @@ The specification table has one line for each row of the specification: the row'
 | `signoff/` | sign-off configurations, the locked specification and the open items |
 | `doc/` | reference manual, design review and reports |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `scripts/` | the interpreter chooser of `make setup`, and the generators of the range records and of `doc/range.rst` |
+| `scripts/` | the interpreter chooser of `make setup`, the generators of the range records, of `doc/range.rst` and of the tables of `doc/stress.rst`, and the comparison of the stress bench with the models' SOA check |
