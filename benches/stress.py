@@ -21,7 +21,10 @@ from sicdsize import kits  # noqa: E402
 PAIRS = {"vds": ("d", "s"), "vgs": ("g", "s"), "vgd": ("g", "d"), "vgb": ("g", "b"), "vdb": ("d", "b"), "vsb": ("s", "b")}
 # the same pairs of a device drawn with drain and source the other way round
 SWAPPED = {"vds": "vds", "vgs": "vgd", "vgd": "vgs", "vgb": "vgb", "vdb": "vsb", "vsb": "vdb"}
-STIMULI = ("pa", "wake", "disable", "burst")
+# name, bench deck and the deck's parameters; EN falls at four phases of the carrier in the disable stimulus
+STIMULI = {"pa": ("pa", {}), "wake": ("wake", {}), "disable": ("disable", {}),
+           "disable_q1": ("disable", {"en_shift": 0.25}), "disable_q2": ("disable", {"en_shift": 0.5}),
+           "disable_q3": ("disable", {"en_shift": 0.75}), "burst": ("burst", {})}
 POWER = ("MP", "MN")
 RMS_PERIODS = 4
 
@@ -161,8 +164,13 @@ def dut_line(deck, cell):
     raise NetlistError(f"the deck instantiates no {cell}")
 
 
-def compose(deck, header, netlist, vectors, raw, title):
-    """The bench's deck with the models and the cell, writing the vectors to a raw file after its last analysis."""
+def compose(deck, header, netlist, vectors, raw, title, params=None):
+    """The bench's deck with the models and the cell and its own parameters changed, writing the vectors to a raw
+    file after its last analysis."""
+    for name, value in (params or {}).items():
+        deck, count = re.subn(rf"(?m)^\.param {name}=.*$", f".param {name}={value}", deck)
+        if count != 1:
+            raise NetlistError(f"the deck has no single .param {name} to change")
     lines = deck.splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     write = ["set filetype=binary", f"write {raw} " + " ".join(vectors)]
@@ -172,7 +180,8 @@ def compose(deck, header, netlist, vectors, raw, title):
     if ends:
         body[ends[0]:ends[0]] = write
     else:
-        body += [".control", "run"] + write + [".endc"]
+        # a batch run would run the deck's own analysis a second time after the control block
+        body += [".control", "run"] + write + ["quit", ".endc"]
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end", ""])
 
 
@@ -264,19 +273,19 @@ def power_pair(found, names, times, waves, bench_nets, instance, fc):
 
 def table(groups, limit, corner, vdd, netlist):
     lines = [f"# device voltages at {corner} ({vdd:g} V) of {netlist}; the largest over the stimuli {', '.join(STIMULI)}",
-             f"# {'device':<14} {'kind':<5} {'fingers':>7} {'worst':>7} {'pair':<4} {'stimulus':<8} {'at ns':>9} "
+             f"# {'device':<14} {'kind':<5} {'fingers':>7} {'worst':>7} {'pair':<4} {'stimulus':<10} {'at ns':>9} "
              + " ".join(f"{pair:>6}" for pair in PAIRS)]
     ranked = sorted(groups.items(), key=lambda item: -max(worst.value for worst in item[1]["pairs"].values()))
     for name, entry in ranked:
         worst = max(entry["pairs"].values(), key=lambda worst: worst.value)
         mark = " over" if worst.value > limit else ""
         lines.append(f"{name:<16} {entry['kind']:<5} {len(entry['fingers']):>7} {worst.value:7.4f} {worst.pair:<4} "
-                     f"{worst.stimulus:<8} {worst.moment * 1e9:9.3f} "
+                     f"{worst.stimulus:<10} {worst.moment * 1e9:9.3f} "
                      + " ".join(f"{entry['pairs'][pair].value:6.3f}" for pair in PAIRS) + mark)
     return lines, [name for name, entry in ranked if max(worst.value for worst in entry["pairs"].values()) > limit]
 
 
-def run(stimulus, deck_path, folder, header, netlist, found, ports, cell, spiceinit):
+def run(stimulus, deck_path, folder, header, netlist, found, ports, cell, spiceinit, params=None):
     deck = deck_path.read_text()
     instance, nets = dut_line(deck, cell)
     if len(nets) != len(ports):
@@ -289,7 +298,7 @@ def run(stimulus, deck_path, folder, header, netlist, found, ports, cell, spicei
     (place / ".spiceinit").write_text(spiceinit)
     raw = place / f"{stimulus}.raw"
     raw.unlink(missing_ok=True)
-    (place / "run.sp").write_text(compose(deck, header, netlist, vectors, raw.name, f"* stress: {stimulus} stimulus"))
+    (place / "run.sp").write_text(compose(deck, header, netlist, vectors, raw.name, f"* stress: {stimulus} stimulus", params))
     with open(place / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
@@ -331,8 +340,9 @@ def main():
         worst = Worst()
         for stimulus in stimuli:
             started = time.monotonic()
-            times, waves, bench_nets, instance = run(stimulus, ROOT / "benches" / f"{stimulus}.sp", folder, header,
-                                                     netlist, found, ports, options.cell, kit.spiceinit())
+            bench, params = STIMULI[stimulus]
+            times, waves, bench_nets, instance = run(stimulus, ROOT / "benches" / f"{bench}.sp", folder, header,
+                                                     netlist, found, ports, options.cell, kit.spiceinit(), params)
             here = measure(found, names, stimulus, times, waves, bench_nets, instance, groups)
             figures[f"vmax_{stimulus}"] = here.value
             worst.take(here.value, here.pair, stimulus, here.moment)

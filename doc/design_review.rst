@@ -83,14 +83,14 @@ This table holds every finding against the plan of the class-D unit cell and its
      - Bounded, not changed in the circuit. The limit on the recovery, 15 us, follows from the shortest off interval of a low-duty-cycle radio (``doc/bursts.rst``), and the recovery meets it with room at every corner (0.69 to 5.07 us on the schematic, fs slowest; 0.83 to 6.16 us on the extracted cell in the sign-off run of commit 38ef032). A switched precharge of OUT would add a device and its drain capacitance on OUT, which the pa rows pay at every corner, and its leakage to leak_off, for a margin that the limit does not ask for. The sizing predicts the recovery from the keeper's and the pair's currents.
      - Project row split_recovery at every corner; ``tests/test_predictions.py`` holds the sizing's prediction to the recover bench at tt; ``tests/test_recover_post.py`` for the bench's measurement.
    * - V1
-     - Inner stack nodes are coupled below VSS, so driver devices exceed the models' 1.6 V at the nominal supply. On the extracted cell at tt on the burst stimulus, XFP_N held 1.627 V (FP at -0.12 V for over 20 ns of a parked interval) and XM_NE 1.668 V (M1 at -0.16 V), and the models' SOA check (SWSOA=1) flagged XFP_N on the disable stimulus. The stress bench, once written, found more: at tt 14 devices over 1.6 V, up to 1.645 V, most of them outputs that overshoot a rail on the 30 ps edges of EN and IN (D, QM, SL, N1, ENC).
+     - Inner stack nodes are coupled below VSS, so driver devices exceed the models' 1.6 V at the nominal supply. On the extracted cell at tt on the burst stimulus, XFP_N held 1.627 V (FP at -0.12 V for over 20 ns of a parked interval) and XM_NE 1.668 V (M1 at -0.16 V), and the models' SOA check (SWSOA=1) flagged XFP_N on the disable stimulus. The stress bench, once written, found more: at tt 14 devices over 1.6 V, up to 1.645 V, several of them on nodes that a 30 ps edge of EN or IN takes beyond a rail (D, QM, QMB, N1, SLB).
      - high
-     - The stress bench (``benches/stress.py``) and the row device_vmax, 1.6 V at tt, slow_hot, sf and fs on the extracted cell (``doc/stress.rst``). On the disable stimulus at tt it named the same 11 devices over 1.6 V as the models' check (``scripts/soa-compare`` on the cell of 4352da0). XFP_R, an nmos on ENL, holds FP at VSS while parked: XFP_N went from 1.628 to 1.551 V at tt and from 1.788 to 1.693 V at fast_cold. M1 and the overshooting outputs are not fixed. Moving XM_NE to the bottom of the master's stack with an nmos on ENL beside it removed XM_NE from the list on the schematic at tt, but the synchroniser's layout has no place for a device without a partner on its gate yet. The row stays in ``signoff/pending`` with 1.656 V at fs.
+     - The stress bench (``benches/stress.py``) and the row device_vmax, 1.6 V at tt, slow_hot, sf and fs on the extracted cell (``doc/stress.rst``). On the disable stimulus at tt it named the same 11 devices over 1.6 V as the models' check (``scripts/soa-compare`` on the cell of 4352da0). Every inner node was mended by the order of its stack, a small holding device or capacitance: XFP_R holds FP and XM_NR holds M1 (with XM_NE moved to the foot of the master's stack), XS_NS holds S1, XS_PQ moved to the top of its stack for S2, MOS capacitors on G1 (XG_C) and D (XE1_C), and wider holding devices on QM, QMB, N1 and SLB. The largest device voltage went from 1.645 to 1.592 V at tt, from 1.647 to 1.592 V at sf and from 1.657 to 1.592 V at fs. The cell grew from 2675.6 to 3131.4 um2.
      - device_vmax in the sign-off run; ``tests/test_stress.py`` (the device list of the committed and an extracted netlist, values just under and over 1.6 V, the worst of two devices in both orders, RMS against a hand calculation and ngspice's own measure, a damaged or missing waveform); ``tests/test_soa_compare.py``.
    * - V2
      - device_vmax left fast_cold unjudged, where the coupling is strongest (XFP_N 1.787 V and XM_NE 1.810 V), and read only Vds, Vgs and Vgd, while the models limit the body pairs too.
      - high
-     - The row device_vmax_fast_cold holds 1.76 V at fast_cold (1.6 / 1.5 of its 1.65 V supply). The bench measures all six pairs, and 8 of the 13 devices over 1.6 V at tt after XFP_R have their largest voltage on a body pair (among them XM_NQ and XE2_P on Vgb, XM_IN and XE1_P on Vdb). The device list is read from the netlist under test. At fast_cold XM_NE still holds 1.810 V, so the row stays in ``signoff/pending``.
+     - The row device_vmax_fast_cold holds 1.76 V at fast_cold (1.6 / 1.5 of its 1.65 V supply). The bench measures all six pairs, and 8 of the 13 devices over 1.6 V at tt with XFP_R alone had their largest voltage on a body pair (among them XM_NQ and XE2_P on Vgb, XM_IN and XE1_P on Vdb). The device list is read from the netlist under test. At fast_cold the largest device voltage went from 1.810 to 1.752 V. XG_C was first drawn at twice the gate area of the nmos on G1 and left 1.7602 V at fast_cold, so it is three times.
      - device_vmax_fast_cold in the sign-off run; ``tests/test_stress.py``.
    * - V3
      - The layout generator refused a record that the sizing writes. Sized at a 120 ohm load and a higher supply, the record had 3 chain stages and 4 keeper diodes of 1 by 0.5 um a side, and ``make build`` stopped with ``no room for the keeper columns between MN and the right end of the cell``. The keeper columns had one place, right of MN under MP, which only the committed cell's three small diodes fit. The refinement, which lays out the record it picks, would have stopped the same way.

@@ -48,31 +48,52 @@ XD1_P   1.6094     1.6094
 
 The models read the voltages at the transistor's inner nodes and at rejected time steps as well, so three of their values are a few millivolts higher.
 
-Inner node of the final p stage
--------------------------------
+Inner nodes and overshoot
+-------------------------
 
-GP is pulled down through XFP_N (gate C) over XFP_C (gate ENLB). When the cell parks, C goes low first and ENLB falls about 2 ns later, so FP floats at VSS when XFP_C turns off, and the charge that XFP_C's gate and channel give up takes FP below VSS. With GP at VDD while parked, XFP_N held 1.628 V at tt. XFP_R, an nmos of 0.3 um on ENL, holds FP at VSS while the cell is parked. It turns on as ENLB falls and is off while the cell runs, so it changes no logic. XFP_N now holds the supply alone while parked, which the sizing counts in the leakage (5 nA more at fast_cold, 27 °C). XE3, which drives ENL, is sized for the added gate.
+The first run of the bench on the extracted cell found 14 devices over 1.6 V at tt, up to 1.645 V. Two causes were at work. An inner node of a series stack that floats at a rail is taken beyond it by the channel charge and overlap of a device that turns off beside it, and stays there until something drives it. A node held by a small device is taken beyond a rail for a few tens of picoseconds by the coupling of a fast edge on a gate or drain beside it, most of all by the 30 ps edges of EN and IN. The supply leaves 0.1 V of headroom for both. Each node was fixed by the order of its stack, a small device that holds it, a larger holding device or more capacitance, without slowing an edge that a guard time needs:
 
-Largest device voltage on the extracted cell before and after XFP_R, from ``signoff sim signoff/classd_sg13g2.toml stress --corner CORNER`` at commit 4352da0 and on the tree of this change:
+====  ===============================================================  =================================================
+Node  Cause                                                            Change
+====  ===============================================================  =================================================
+FP    below VSS when ENLB falls while parked (XFP_N 1.628 V at tt)     XFP_R, an nmos on ENL, holds FP at VSS while
+                                                                       parked
+M1    below VSS while parked, every device of the master's stack off   XM_NE moved to the foot of the stack, with XM_NR
+      (XM_NE 1.645 V)                                                  on ENL beside it
+S1    below VSS after each fall of IN while the cell runs              XS_NS, an nmos on ENC, holds S1 at VSS
+S2    above VDD after each rise of IN while parked                     XS_PQ moved to the top of its stack
+G1    below VSS when ENC falls while IN is low (XG_NA 1.809 V at       XG_C, a pmos of 1.2 by 0.5 um drawn as a
+      fast_cold)                                                       capacitor on G1
+D     below VSS from XE1_N's channel charge when EN falls, with only   XE1_C, an nmos capacitor that doubles the gate
+      the weak XE1_P to pull it back (XE1_P 1.634 V)                   area on D; XE1_N is sized without it
+QM    above VDD from the edges of QMB (XM_NQ 1.639 V)                  XM_IP and XM_IN three times the latch size
+QMB   above VDD from the rise of EN and IN while the master waits      XM_PQ and XM_PL three times the latch size
+N1    above VDD from the rise of IN while parked (XG_NA 1.616 V)       XG_PB twice as wide as XG_PA
+SLB   above VDD from the rise of SL when the slave sets                XS_OP and XS_ON twice as wide, which loads SLB
+====  ===============================================================  =================================================
 
-==========  ==========================  ==========================  ==============
-Corner      Before                      After                       XFP_N
-==========  ==========================  ==========================  ==============
-tt          1.645 XM_NE vds (burst)     1.644 XM_NE vds (burst)     1.628 to 1.551
-slow_hot    1.553 XG_NA vds (wake)      1.553 XG_NA vds (wake)      1.470 to 1.408
-fast_cold   1.810 XM_NE vds (disable)   1.810 XM_NE vds (wake)      1.788 to 1.693
-sf          1.647 XM_NQ vgb (disable)   1.647 XM_NQ vgb (disable)   1.636 to 1.551
-fs          1.657 XM_NE vds (burst)     1.656 XM_NE vds (burst)     1.619 to 1.549
-==========  ==========================  ==========================  ==============
+XFP_R, XM_NR and XS_NS conduct only while every path that they could complete is open, so they change no logic: ENL is high only while ENLB is low and QM has fallen, and ENC is high only while SLB is low. XS_PQ's new place changes the order of a series pull-up and not its function. XFP_R and XM_NR make XFP_N and XM_NQ hold the supply alone while parked, which the sizing counts in the leakage.
 
-Open
-----
+Tried and dropped, each on the stress bench:
 
-device_vmax is met at slow_hot only, and device_vmax_fast_cold is missed. Both stay in ``signoff/pending``. Two causes remain.
+- A pmos that pulls M1 to VDD while EN is low. The nmos devices around M1 cannot hold it at VDD once that pmos is off, and IN's rise coupled M1 to 2.02 V at tt on the schematic.
+- The slave's nmos stack in the other order. S1 then floats at VSS when SLB falls while IN is low, and XS_NI reached 1.78 V at tt on the schematic.
+- A pmos on ENC that pulls G1 to VDD while parked (XG_PR). ENC's rise then coupled G1 to 1.754 V at tt on the extracted cell before XG_NB pulled it down.
+- XG_C at twice, in place of three times, the gate area of XG_NA and XG_NB: 1.7602 V at fast_cold.
 
-The master's inner node M1 sits between XM_NE (EN) and the devices on QM and on IN and ENLB, all of which are off while the cell is parked, so the fall of EN and then of QM and ENLB leave it below VSS (XM_NE 1.644 V at tt and 1.810 V at fast_cold). A pmos that pulls M1 to VDD while EN is low was tried on the schematic and failed, because the nmos above and below cannot hold a node at VDD once that pmos is off: IN's rise coupled M1 to 2.02 V at tt on the burst stimulus. Moving XM_NE to the bottom of the stack, with the devices on QM and on IN and ENLB above it and an nmos on ENL beside it, keeps M1 at VSS while parked and leaves the logic as it is, because ENL is high only while the upper devices are off. On the schematic, XM_NE then left the list of devices over 1.6 V at tt. The same reordering of the slave's stacks moved the problem to XS_NI (1.78 V at tt), because S1 floats at VSS when SLB falls while IN is low. Neither change is drawn yet. The synchroniser's layout places each device in a column with one of the other polarity on the same gate, and the nmos on ENL has no such partner.
+Largest device voltage on the extracted cell before and after, from ``signoff sim signoff/classd_sg13g2.toml stress --corner CORNER`` at commit 4352da0 and on the tree of the commit that made these changes:
 
-The other devices over the limit are inverter and gate outputs that overshoot a rail when their input switches. The nodes are D (XE1 and XE2, 1.634 V at tt, where EN's fall moves the channel charge of XE1_N onto a node that only the weak XE1_P pulls up), QM (XM_NQ and XM_IN, 1.639 V), SL and S1 (XS_NB, 1.638 V), N1 (XG_NA and XD1, 1.616 V) and ENC (XS_ON, 1.600 V). Each sees a 30 ps edge of EN or IN, or the edge of a small gate that follows one, and the supply leaves 0.1 V of headroom for the overshoot. The fixes that remain are a larger capacitance on these nodes, or slower edges where the guard times allow it.
+==========  ==========================  ==========================
+Corner      Before                      After
+==========  ==========================  ==========================
+tt          1.645 XM_NE vds (burst)     1.592 XE1_P vdb (wake)
+slow_hot    1.553 XG_NA vds (wake)      1.547 XG_NA vdb (burst)
+fast_cold   1.810 XM_NE vds (disable)   1.752 XE1_P vdb (burst)
+sf          1.647 XM_NQ vgb (disable)   1.592 XM_NQ vgb (burst)
+fs          1.657 XM_NE vds (burst)     1.592 XE1_P vdb (disable)
+==========  ==========================  ==========================
+
+Both rows are met, with 8 mV to spare at tt, sf, fs and fast_cold. The largest voltage left is D's dip below VSS when EN falls (0.092 V at tt). The cell grew from 2675.6 to 3131.4 um2, mostly because the synchroniser has two columns more and a taller row.
 
 Tables
 ------

@@ -60,7 +60,7 @@ def parked_nodes(chain_stages, level_in):
     """Logic level of each driver node with EN low and the chain parked; None for a floating stack node."""
     nodes = {"IN": level_in, "EN": 0, "N1": 1, "G1": 1 if level_in else None, "GP": 1, "GN": 0, "FP": 0, "FN": 0,
              "D": 1, "ENLB": 0, "ENL": 1, "VDD": 1, "VSS": 0,
-             "QMB": 1, "QM": 0, "M1": None, "M2": None, "M3": 1, "SL": 0, "SLB": 1, "ENC": 0, "S1": 0, "S2": None if level_in else 1}
+             "QMB": 1, "QM": 0, "M1": 0, "M2": 1 if level_in else None, "M3": 1, "SL": 0, "SLB": 1, "ENC": 0, "S1": 0, "S2": None if level_in else 0}
     level = 1
     for stage in range(1, chain_stages + 1):
         level = 1 - level

@@ -13,6 +13,8 @@ class SizingError(RuntimeError):
 
 # the searched variables that are whole numbers
 COUNTS = ("keeper_count",)
+# channel length of the devices drawn as capacitors on inner nodes, in um
+CAP_LENGTH = 0.5
 
 
 def given(kit, words):
@@ -184,7 +186,14 @@ def _size(kit, tables, say):
     for name in ("XM_NE", "XM_NL", "XS_NQ"):
         devices[name] = _device(kit, 2 * kit.latch_um)
     devices["XS_PQ"] = devices["XS_IN"] = _device(kit, 4 * kit.latch_um)
-    devices["XM_NI"] = devices["XS_IP"] = _device(kit, kit.latch_um)
+    devices["XM_NI"] = _device(kit, kit.latch_um)
+    # QM's inverter holds QM against the coupling of QMB's edges, and XM_PQ holds QMB while EN is high and the master
+    # waits for IN, against the rise of EN and of IN. At latch size each left its node 0.12 to 0.15 V beyond a rail on
+    # the extracted cell at tt, so they are three times. XM_PL stays at latch size, because it fights the set path
+    # while ENLB rises. XS_IP, which raises SLB when EN falls, is twice, for the wider ENC buffer on SLB.
+    for name in ("XM_IP", "XM_IN", "XM_PQ"):
+        devices[name] = _device(kit, 3 * kit.latch_um)
+    devices["XS_IP"] = _device(kit, 2 * kit.latch_um)
     fixed_in_ff = sum(devices[name]["w"] * (cap_p if nets[1] == "pmos" else cap_n)
                       for name, nets in topology.FIXED.items() if name.startswith(("XM_", "XS_")) and nets[3] == "IN" and name != "XS_PI")
 
@@ -194,34 +203,47 @@ def _size(kit, tables, say):
     for stage in range(1, stages + 1):
         devices[f"XD{stage}_P"], devices[f"XD{stage}_N"] = _inverter(kit, inputs[stage], typical)
     gate_unit = max(kit.wmin, inputs[0] / (kit.beta * cap_n + kit.beta * cap_p))
-    devices["XG_PA"] = devices["XG_PB"] = _device(kit, kit.beta * gate_unit)
+    # XG_PB holds N1 at VDD against the rise of IN while parked, so it is twice XG_PA; its gate is ENC, which adds
+    # nothing to the IN load
+    devices["XG_PA"] = _device(kit, kit.beta * gate_unit)
+    devices["XG_PB"] = _device(kit, 2 * kit.beta * gate_unit)
     devices["XG_NA"] = devices["XG_NB"] = _device(kit, kit.beta * gate_unit)
+    # XG_C's gate area is five times that of the two nmos on G1: at three times, G1 fell to 0.13 V below VSS at
+    # fast_cold once XS_IP's wider reset path made ENC fall faster
+    devices["XG_C"] = _device(kit, 5 * (devices["XG_NA"]["w"] + devices["XG_NB"]["w"]) * kit.lmin / CAP_LENGTH, CAP_LENGTH)
 
     # the slave's IN gate, on the slowest set path, takes what is left under the IN limit, up to twice the latch size.
-    # ENC is buffered by an inverter whose nmos is as wide as the input gate's and holds ENC against the coupling
-    # from G1, and whose pmos, on the rising path, is half again as wide.
+    # ENC is buffered by an inverter whose nmos is twice as wide as the input gate's and holds ENC against the
+    # coupling from G1, and whose pmos, on the rising path, is half again as wide as XG_PB. Its gate area also loads
+    # SLB against the coupling of SL's rise, which left SLB 0.10 V above VDD at sf with the nmos at half that width.
     spare_um = (kit.cin_max_ff - inputs[0] - fixed_in_ff) / cap_p
     devices["XS_PI"] = _device(kit, min(2 * kit.latch_um, math.floor(spare_um * 100) / 100))
-    devices["XS_ON"] = devices["XG_NB"]
+    devices["XS_ON"] = _device(kit, 2 * devices["XG_NB"]["w"])
     devices["XS_OP"] = _device(kit, 1.5 * devices["XG_PB"]["w"])
 
     # a falling EN must reach ENC within a period whatever IN does, so XM_PE, which starts the asynchronous reset,
     # is as wide as the input gate's pmos
-    devices["XM_PE"] = devices["XG_PB"]
+    devices["XM_PE"] = devices["XG_PA"]
     sync_in_ff = fixed_in_ff + devices["XS_PI"]["w"] * cap_p
 
     # late disable: a weak pull-up charges D for a few load time constants. The edges that follow EN's rise take
     # MN back within a fraction of a period and drive with the chain's taper; the edges that follow EN's fall
     # drive with the slower late taper, which also keeps the gate current of the devices that are on while parked.
     enlb_ff = (devices["XFP_C"]["w"] + devices["XFP_H"]["w"] + devices["XM_NL"]["w"]) * cap_n + devices["XM_PL"]["w"] * cap_p
-    enl_ff = devices["XFN_C"]["w"] * cap_p + (devices["XFN_H"]["w"] + devices["XFP_R"]["w"]) * cap_n
+    enl_ff = devices["XFN_C"]["w"] * cap_p + (devices["XFN_H"]["w"] + devices["XFP_R"]["w"] + devices["XM_NR"]["w"]) * cap_n
     devices["XE3_N"] = _inverter(kit, enl_ff / kit.taper, typical)[1]
     devices["XE3_P"] = _inverter(kit, enl_ff / kit.late_taper, typical)[0]
     xe3_ff = devices["XE3_P"]["w"] * cap_p + devices["XE3_N"]["w"] * cap_n
     devices["XE2_P"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.taper, typical)[0]
     devices["XE2_N"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.late_taper, typical)[1]
+    # XE1_C doubles the gate area on D, which halves the step that XE1_N's channel charge leaves on D when EN falls
+    # (0.137 V below VSS on the extracted cell at tt without it). XE1_N is sized for D without it, so that the
+    # charge stays as it was; D falls more slowly when EN rises. The pmos is in inversion while D is low, which is
+    # where the delay of the late disable and the step both fall, so its full gate capacitance is counted.
+    devices["XE1_C"] = _device(kit, (devices["XE2_P"]["w"] + devices["XE2_N"]["w"]) * kit.lmin / CAP_LENGTH, CAP_LENGTH)
     d_ff = _wired(kit, devices["XE2_P"]["w"] * cap_p + devices["XE2_N"]["w"] * cap_n)
     devices["XE1_N"] = _inverter(kit, d_ff / kit.taper, typical)[1]
+    d_ff += devices["XE1_C"]["w"] * CAP_LENGTH / kit.lmin * cap_p
     node_ff = d_ff + (devices["XE1_N"]["w"] + kit.wmin) * typical["qd_n"] / typical["vdd"] * 1e15
     delay = kit.load_time_constants * 2 * q_load / (2 * math.pi * fc)
     charge = node_ff * 1e-15 * typical["vdd"] / 2

@@ -15,29 +15,37 @@ PORTS = {
     "classd_unit": ["IN", "EN", "OUT", "VDD", "VSS"],
 }
 FIXED = {
-    # input gate nand2(IN, ENC)
+    # input gate nand2(IN, ENC). XG_C loads G1, which the fall of ENC leaves floating while IN is low, so that the
+    # charge that XG_NB gives up keeps G1 within the rails; as a pmos it holds its capacitance with G1 near VSS.
     "XG_PA": ("classd_driver", "pmos", "N1", "IN", "VDD", "VDD"),
     "XG_PB": ("classd_driver", "pmos", "N1", "ENC", "VDD", "VDD"),
+    "XG_C": ("classd_driver", "pmos", "VDD", "G1", "VDD", "VDD"),
     "XG_NA": ("classd_driver", "nmos", "N1", "IN", "G1", "VSS"),
     "XG_NB": ("classd_driver", "nmos", "G1", "ENC", "VSS", "VSS"),
-    # enable synchroniser, master: QMB = not(EN and (QM or (IN and ENLB))), set while IN is high
-    "XM_NE": ("classd_driver", "nmos", "QMB", "EN", "M1", "VSS"),
-    "XM_NQ": ("classd_driver", "nmos", "M1", "QM", "VSS", "VSS"),
-    "XM_NI": ("classd_driver", "nmos", "M1", "IN", "M2", "VSS"),
-    "XM_NL": ("classd_driver", "nmos", "M2", "ENLB", "VSS", "VSS"),
+    # enable synchroniser, master: QMB = not(EN and (QM or (IN and ENLB))), set while IN is high. EN's device stands
+    # at the foot of the stack, and XM_NR beside it holds M1 at VSS while parked, where every device above is off.
+    # ENL is high only while ENLB is low and QM has fallen, so XM_NR changes no logic.
+    "XM_NE": ("classd_driver", "nmos", "M1", "EN", "VSS", "VSS"),
+    "XM_NR": ("classd_driver", "nmos", "M1", "ENL", "VSS", "VSS"),
+    "XM_NQ": ("classd_driver", "nmos", "QMB", "QM", "M1", "VSS"),
+    "XM_NI": ("classd_driver", "nmos", "QMB", "IN", "M2", "VSS"),
+    "XM_NL": ("classd_driver", "nmos", "M2", "ENLB", "M1", "VSS"),
     "XM_PE": ("classd_driver", "pmos", "QMB", "EN", "VDD", "VDD"),
     "XM_PQ": ("classd_driver", "pmos", "QMB", "QM", "M3", "VDD"),
     "XM_PI": ("classd_driver", "pmos", "M3", "IN", "VDD", "VDD"),
     "XM_PL": ("classd_driver", "pmos", "M3", "ENLB", "VDD", "VDD"),
     "XM_IP": ("classd_driver", "pmos", "QM", "QMB", "VDD", "VDD"),
     "XM_IN": ("classd_driver", "nmos", "QM", "QMB", "VSS", "VSS"),
-    # slave: SL = not(QMB or (SLB and IN)), set while IN is low, and buffered to ENC
+    # slave: SL = not(QMB or (SLB and IN)), set while IN is low, and buffered to ENC. XS_NS holds S1 at VSS while the
+    # cell runs and ENC is high, and SLB is low; XS_PQ stands at the top of its stack, so that S2 is never left at VDD
+    # under the rise of IN while parked.
     "XS_NQ": ("classd_driver", "nmos", "SL", "QMB", "VSS", "VSS"),
     "XS_NB": ("classd_driver", "nmos", "SL", "SLB", "S1", "VSS"),
     "XS_NI": ("classd_driver", "nmos", "S1", "IN", "VSS", "VSS"),
-    "XS_PQ": ("classd_driver", "pmos", "SL", "QMB", "S2", "VDD"),
-    "XS_PB": ("classd_driver", "pmos", "S2", "SLB", "VDD", "VDD"),
-    "XS_PI": ("classd_driver", "pmos", "S2", "IN", "VDD", "VDD"),
+    "XS_NS": ("classd_driver", "nmos", "S1", "ENC", "VSS", "VSS"),
+    "XS_PQ": ("classd_driver", "pmos", "S2", "QMB", "VDD", "VDD"),
+    "XS_PB": ("classd_driver", "pmos", "SL", "SLB", "S2", "VDD"),
+    "XS_PI": ("classd_driver", "pmos", "SL", "IN", "S2", "VDD"),
     "XS_IP": ("classd_driver", "pmos", "SLB", "SL", "VDD", "VDD"),
     "XS_IN": ("classd_driver", "nmos", "SLB", "SL", "VSS", "VSS"),
     "XS_OP": ("classd_driver", "pmos", "ENC", "SLB", "VDD", "VDD"),
@@ -54,9 +62,11 @@ FIXED = {
     "XFN_P": ("classd_driver", "pmos", "GN", "C", "FN", "VDD"),
     "XFN_N": ("classd_driver", "nmos", "GN", "C", "VSS", "VSS"),
     "XFN_H": ("classd_driver", "nmos", "GN", "ENL", "VSS", "VSS"),
-    # late disable: D rises slowly after EN falls, ENLB and ENL follow
+    # late disable: D rises slowly after EN falls, ENLB and ENL follow. XE1_C loads D, so that the channel charge that
+    # XE1_N gives up when EN falls leaves D within the rails; as a pmos it holds its capacitance with D near VSS.
     "XE1_P": ("classd_driver", "pmos", "D", "EN", "VDD", "VDD"),
     "XE1_N": ("classd_driver", "nmos", "D", "EN", "VSS", "VSS"),
+    "XE1_C": ("classd_driver", "pmos", "VDD", "D", "VDD", "VDD"),
     "XE2_P": ("classd_driver", "pmos", "ENLB", "D", "VDD", "VDD"),
     "XE2_N": ("classd_driver", "nmos", "ENLB", "D", "VSS", "VSS"),
     "XE3_P": ("classd_driver", "pmos", "ENL", "ENLB", "VDD", "VDD"),

@@ -45,7 +45,7 @@ def test_keeper_moves_beside_the_pair_only_where_it_has_no_room_under_mp():
 
 def test_committed_cell_keeps_its_size():
     placed = placement.place(KIT, KIT.record.read_text())
-    assert (placed.width_um, placed.height_um) == (78.86, 33.93)
+    assert (placed.width_um, placed.height_um) == (83.71, 37.43)
 
 
 def test_keeper_of_mixed_shapes_names_the_device():
@@ -79,7 +79,7 @@ def test_place_command_says_that_nothing_was_written(project):
     before = files(project.root)
     done = project.sicdsize("place", "--kit", "sg13g2", "--record", "designs/sg13g2/classd_unit.toml")
     assert done.returncode == 0, done.stderr
-    assert done.stdout.strip().endswith("places in 78.86 um by 33.93 um (2676 um2); no file was written")
+    assert done.stdout.strip().endswith("places in 83.71 um by 37.43 um (3133 um2); no file was written")
     assert files(project.root) == before
 
 

@@ -226,3 +226,33 @@ def test_command_fails_without_a_whole_waveform(tmp_path, mode, says):
     assert done.returncode == 1
     assert says in done.stderr
     assert figures == {}
+
+
+# decks
+
+def test_deck_without_a_control_block_runs_its_analysis_once():
+    text = stress.compose("* pa\nv1 a 0 1\n.tran 1p 1n\n.end\n", "h.spice", "c.spice", ["v(a)"], "pa.raw", "* stress: pa")
+    lines = text.splitlines()
+    assert lines[:3] == ["* stress: pa", ".include h.spice", ".include c.spice"]
+    assert lines[-7:] == [".control", "run", "set filetype=binary", "write pa.raw v(a)", "quit", ".endc", ".end"]
+
+
+def test_deck_with_a_control_block_writes_before_its_end():
+    text = stress.compose("* wake\n.control\ntran 1p 1n\n.endc\n.end\n", "h", "c", ["v(a)", "v(b)"], "w.raw", "* t")
+    assert text.splitlines()[-5:] == ["tran 1p 1n", "set filetype=binary", "write w.raw v(a) v(b)", ".endc", ".end"]
+    with pytest.raises(stress.NetlistError, match="more than one control block"):
+        stress.compose("* x\n.control\n.endc\n.control\n.endc\n", "h", "c", ["v(a)"], "x.raw", "* t")
+
+
+def test_deck_parameters_are_changed_or_the_deck_is_refused():
+    deck = "* disable\n.param en_shift=0\n.param t_fall=1\n.control\n.endc\n"
+    text = stress.compose(deck, "h", "c", ["v(a)"], "d.raw", "* t", {"en_shift": 0.25})
+    assert ".param en_shift=0.25" in text.splitlines() and ".param en_shift=0" not in text.splitlines()
+    with pytest.raises(stress.NetlistError, match="no single .param burst"):
+        stress.compose(deck, "h", "c", ["v(a)"], "d.raw", "* t", {"burst": 3})
+
+
+def test_every_stimulus_names_a_deck_with_its_parameters():
+    for name, (bench, params) in stress.STIMULI.items():
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        stress.compose(deck, "h", "c", ["v(a)"], f"{name}.raw", "* t", params)

@@ -69,10 +69,10 @@ SUPPLY_LINE = 400
 # buffer stand in columns from the left, the final stages follow, and the power pair takes the right, with the
 # keeper chain beside MN. The enable synchroniser is a block of its own left of the input gate, above the channel.
 ZONES = ["P", "N"]
-INPUT = [("XG_PB", "XG_NB"), ("XG_PA", "XG_NA")]
+INPUT = [("XG_C", None), ("XG_PB", "XG_NB"), ("XG_PA", "XG_NA")]
 # EN and IN keep their long runs in the N zone, which leaves the P zone's tracks to ENLB
 HOMES = {"EN": "N", "IN": "N"}
-ENABLE = [("XE1_P", "XE1_N"), ("XE2_P", "XE2_N"), ("XE3_P", "XE3_N")]
+ENABLE = [("XE1_P", "XE1_N"), ("XE1_C", None), ("XE2_P", "XE2_N"), ("XE3_P", "XE3_N")]
 FINAL_P = ["XFN_C", "XFN_P", "XFP_H", "XFP_P"]
 FINAL_N = ["XFP_R", "XFP_C", "XFP_N", "XFN_H", "XFN_N"]
 
@@ -228,7 +228,8 @@ class Cell:
                 supply = "VDD" if device.kind == "pmos" else "VSS"
                 power = name in ("MP", "MN")
                 current = self.supply_ma if power else None
-                compact = not power and name not in FINAL_P + FINAL_N and not name.startswith("XD")
+                # XG_NA's first strip is G1, which XG_C takes across the channel, so its gate leaves beside the strip
+                compact = not power and name not in FINAL_P + FINAL_N + ["XG_NA"] and not name.startswith("XD")
                 self.pieces[name] = Transistor(self.canvas, device, supply, current, compact)
         chain = [device for device in devices.values() if device.name.startswith(("MBP", "MBN"))]
         chain.sort(key=lambda device: (device.name[:3] != "MBP", int(device.name[3:])))
@@ -263,9 +264,10 @@ class Cell:
         x = self.block.place_x(0, LOGIC_GAP) + LOGIC_GAP
         for pair in columns:
             for name, key in zip(pair, ZONES):
-                pieces[name].place(x, 0, self.rows[key].toward)
-                self.rows[key].devices.append(pieces[name])
-            x += max(pieces[name].width for name in pair) + LOGIC_GAP
+                if name:
+                    pieces[name].place(x, 0, self.rows[key].toward)
+                    self.rows[key].devices.append(pieces[name])
+            x += max(pieces[name].width for name in pair if name) + LOGIC_GAP
         x += DEVICE_GAP - LOGIC_GAP
 
         # the final stages stand right against the power pair, whose gate bars they feed. MN sits under the

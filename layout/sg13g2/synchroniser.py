@@ -1,16 +1,17 @@
-"""The enable synchroniser of classd_unit: ten columns of small devices, each pmos over the nmos that shares its gate."""
+"""The enable synchroniser of classd_unit: columns of small devices, each pmos over the nmos that shares its gate, and
+the nmos that holds the master's inner node alone in a column of its own."""
 
 from canvas import DrawError, snap
 from devices import PAD, RAIL_VIA
 
 # columns from the left, each a pmos and the nmos on the same gate
-COLUMNS = [("XM_PL", "XM_NL"), ("XM_PQ", "XM_NQ"), ("XM_IP", "XM_IN"), ("XM_PE", "XM_NE"), ("XM_PI", "XM_NI"),
-           ("XS_PI", "XS_NI"), ("XS_PQ", "XS_NQ"), ("XS_PB", "XS_NB"), ("XS_IP", "XS_IN"), ("XS_OP", "XS_ON")]
+COLUMNS = [("XM_PL", "XM_NL"), ("XM_PQ", "XM_NQ"), ("XM_IP", "XM_IN"), ("XM_PE", "XM_NE"), (None, "XM_NR"), ("XM_PI", "XM_NI"),
+           ("XS_PI", "XS_NI"), ("XS_PQ", "XS_NQ"), ("XS_PB", "XS_NB"), (None, "XS_NS"), ("XS_IP", "XS_IN"), ("XS_OP", "XS_ON")]
 
 # nets that cross the gap between the two rows on Metal1, from their strips
 CROSSING = ("QMB", "QM", "SL", "SLB", "ENC")
 # nets that leave the block, each on a Metal4 drop to its lane in the channel
-EXTERNAL = ("IN", "EN", "ENLB", "ENC")
+EXTERNAL = ("IN", "EN", "ENLB", "ENL", "ENC")
 # pairs that switch against each other and so never run on neighbouring tracks. QMB must fall while IN rises.
 OPPOSED = [{"QM", "QMB"}, {"SL", "SLB"}, {"QMB", "SL"}, {"QMB", "IN"}, {"SLB", "ENC"}]
 
@@ -28,6 +29,8 @@ METAL3_SPACE = 210
 FINGER_OVERLAP = 10
 WELL_ENCLOSURE = 310
 WELL_SPACE = 320
+TAP_SIZE = "0.5u"
+TAP_CLEAR = 600
 
 
 class Synchroniser:
@@ -41,11 +44,13 @@ class Synchroniser:
     def __init__(self, pieces):
         self.columns = []
         for names in COLUMNS:
-            upper, lower = (pieces[name] for name in names)
-            if upper.device.g != lower.device.g:
+            upper, lower = (pieces[name] if name else None for name in names)
+            if upper is None and lower is None or lower is None:
+                raise DrawError(f"a column of the synchroniser needs its nmos: {names}")
+            if upper is not None and upper.device.g != lower.device.g:
                 raise DrawError(f"{names[0]} and {names[1]} share a column but not a gate")
             self.columns.append((upper, lower))
-        self.devices = [device for column in self.columns for device in column]
+        self.devices = [device for column in self.columns for device in column if device is not None]
         self.strips = {}
         for device in self.devices:
             nets = (device.device.s, device.device.d)
@@ -61,13 +66,14 @@ class Synchroniser:
     def place_x(self, x, gap):
         """Place the columns from x, gap apart; returns the right edge of the last one."""
         self.gates = []
-        for upper, lower in self.columns:
-            finger = max(self.finger_centre(device) for device in (upper, lower))
+        for column in self.columns:
+            present = [(device, toward) for device, toward in zip(column, (-1, 1)) if device is not None]
+            finger = max(self.finger_centre(device) for device, _ in present)
             gate = x + finger
-            for device, toward in ((upper, -1), (lower, 1)):
+            for device, toward in present:
                 device.place(gate - self.finger_centre(device) + device.left, 0, toward)
             self.gates.append(gate)
-            right = max(device.x0 + device.shape.activ[2] for device in (upper, lower))
+            right = max(device.x0 + device.shape.activ[2] for device, _ in present)
             x = right + gap
         self.right = x - gap
         self.plan_tracks()
@@ -84,14 +90,15 @@ class Synchroniser:
     def plan_tracks(self):
         """Points of every net in the gap, packed into tracks, and the drops of the nets that leave."""
         points = {}
-        for gate, (upper, lower) in zip(self.gates, self.columns):
+        for gate, column in zip(self.gates, self.columns):
             contact = gate - CONTACT_SHIFT
-            for device in (upper, lower):
+            present = [device for device in column if device is not None]
+            for device in present:
                 net = self.strips[device.device.name][1]
                 if net in CROSSING and self.strip_x(device, 1) - contact < 2 * PAD_METAL1[0] + 180:
                     raise DrawError(f"{device.device.name}: its output strip is too close to the gate contact")
-            points.setdefault(upper.device.g, {})[contact] = "gate"
-            for device in (upper, lower):
+            points.setdefault(present[0].device.g, {})[contact] = "gate"
+            for device in present:
                 net = self.strips[device.device.name][1]
                 if net in CROSSING:
                     points.setdefault(net, {})[self.strip_x(device, 1)] = "strip"
@@ -116,6 +123,8 @@ class Synchroniser:
             found = {}
             for column in self.columns:
                 device = column[row]
+                if device is None:
+                    continue
                 for index, net in enumerate(self.strips[device.device.name]):
                     if net != device.supply and net not in CROSSING:
                         found.setdefault(net, []).append(self.strip_x(device, index))
@@ -140,7 +149,7 @@ class Synchroniser:
         if any(self.track_of(net) - METAL3_PAD < lanes_top + METAL3_SPACE for net in self.drops):
             raise DrawError("a drop of the synchroniser starts too close to the lanes of the channel")
         self.rails = rails
-        upper = max(device.height for device, _ in self.columns)
+        upper = max(device.height for device, _ in self.columns if device is not None)
         lower = max(device.height for _, device in self.columns)
         self.bridge_y = {"P": [self.upper_y + upper + BRIDGE_CLEAR + index * TRACK
                                for index in range(len(self.bridges["P"]))],
@@ -152,9 +161,11 @@ class Synchroniser:
     def draw(self, canvas, lanes):
         """Draw the block; lanes(net, x) gives the y of the net's lane in the channel under its drop."""
         for upper, lower in self.columns:
-            self.draw_device(canvas, upper, self.upper_y, -1)
+            if upper is not None:
+                self.draw_device(canvas, upper, self.upper_y, -1)
             self.draw_device(canvas, lower, self.lower_y, 1)
         self.draw_well(canvas)
+        self.draw_tap(canvas)
         self.draw_gates(canvas)
         self.draw_tracks(canvas)
         self.draw_bridges(canvas)
@@ -179,7 +190,7 @@ class Synchroniser:
             elif net in CROSSING:
                 ends = [self.track_of(net) - PAD, self.track_of(net) + PAD, low, high]
                 other = self.partner(device)
-                if self.strips[other.device.name][1] == net:
+                if other is not None and self.strips[other.device.name][1] == net:
                     if self.strip_x(other, 1) != x:
                         raise DrawError(f"{device.device.name}: its output strip misses the one across the gap")
                     ends.append(self.lower_y if toward < 0 else self.upper_y)
@@ -189,6 +200,21 @@ class Synchroniser:
                 level = self.bridge_y[key][self.level_of(key, net)]
                 canvas.box("Metal1", x - 105, min(low, level - PAD), x + 105, max(high, level + PAD))
                 canvas.via(1, x, level)
+
+    def draw_tap(self, canvas):
+        """A substrate tap on the VSS strip of the nmos nearest the block's middle, below the row: the rail's tap
+        lies more than the 20 um of LU.b from the top of the row."""
+        middle = self.right // 2
+        strips = [(abs(self.strip_x(device, index) - middle), device, index) for _, device in self.columns
+                  for index, net in enumerate(self.strips[device.device.name]) if net == device.supply]
+        _, device, index = min(strips, key=lambda item: item[0])
+        variant = canvas.pcell("ptap1", {"w": TAP_SIZE, "l": TAP_SIZE})
+        activ = canvas.shapes_of(variant, "Activ")
+        left, top = min(box[0] for box in activ), max(box[3] for box in activ)
+        right = max(box[2] for box in activ)
+        x = self.strip_x(device, index) - (left + right) // 2
+        y = self.lower_y - device.height - TAP_CLEAR - top
+        canvas.place(variant, snap(x), snap(y))
 
     def partner(self, device):
         return next(other for column in self.columns for other in column if device in column and other is not device)
@@ -200,7 +226,7 @@ class Synchroniser:
         return next(index for index, level in enumerate(self.bridges[key]) if net in (item[0] for item in level))
 
     def draw_well(self, canvas):
-        uppers = [upper for upper, _ in self.columns]
+        uppers = [upper for upper, _ in self.columns if upper is not None]
         canvas.box("NWell", min(device.x0 + device.shape.well[0] for device in uppers), self.upper_y - WELL_ENCLOSURE,
                    max(device.x0 + device.shape.well[2] for device in uppers), self.rails["P"][1])
         # one implant over the row, as in the rows of the cell
@@ -212,13 +238,15 @@ class Synchroniser:
     def draw_gates(self, canvas):
         """One poly line across the gap in each column, with its contact on the track of its net."""
         for gate, (upper, lower) in zip(self.gates, self.columns):
-            left, _, right, _ = upper.shape.fingers[0]
+            left, _, right, _ = lower.shape.fingers[0]
             half = (right - left) // 2
-            # the fingers of the narrowest devices end nearer their activ, so the line starts at each finger's end
-            top = self.upper_y - upper.shape.activ[1] + upper.shape.fingers[0][1]
+            x, y = gate - CONTACT_SHIFT, self.track_of(lower.device.g)
+            # the fingers of the narrowest devices end nearer their activ, so the line starts at each finger's end;
+            # a lone nmos takes its line up to its contact
+            top = self.upper_y - upper.shape.activ[1] + upper.shape.fingers[0][1] if upper is not None \
+                else y + POLY_PAD - FINGER_OVERLAP
             bottom = self.lower_y - lower.shape.activ[3] + lower.shape.fingers[0][3]
             canvas.box("GatPoly", gate - half, bottom - FINGER_OVERLAP, gate + half, top + FINGER_OVERLAP)
-            x, y = gate - CONTACT_SHIFT, self.track_of(upper.device.g)
             canvas.box("GatPoly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
             canvas.box("Cont", x - 80, y - 80, x + 80, y + 80)
             canvas.box("Metal1", x - PAD_METAL1[0], y - PAD_METAL1[1], x + PAD_METAL1[0], y + PAD_METAL1[1])

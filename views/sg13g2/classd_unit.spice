@@ -13,7 +13,12 @@ xXG_PA
 xXG_PB
 + N1 ENC VDD VDD 
 + sg13_lv_pmos
-+ w='0.77u' l='0.13u' ng='1' m='1' 
++ w='1.53u' l='0.13u' ng='1' m='1' 
+
+xXG_C
++ VDD G1 VDD VDD 
++ sg13_lv_pmos
++ w='2u' l='0.5u' ng='1' m='1' 
 
 xXG_NA
 + N1 IN G1 VSS 
@@ -26,22 +31,27 @@ xXG_NB
 + w='0.77u' l='0.13u' ng='1' m='1' 
 
 xXM_NE
-+ QMB EN M1 VSS 
++ M1 EN VSS VSS 
 + sg13_lv_nmos
 + w='0.6u' l='0.13u' ng='1' m='1' 
 
+xXM_NR
++ M1 ENL VSS VSS 
++ sg13_lv_nmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
 xXM_NQ
-+ M1 QM VSS VSS 
++ QMB QM M1 VSS 
 + sg13_lv_nmos
 + w='0.3u' l='0.13u' ng='1' m='1' 
 
 xXM_NI
-+ M1 IN M2 VSS 
++ QMB IN M2 VSS 
 + sg13_lv_nmos
 + w='0.3u' l='0.13u' ng='1' m='1' 
 
 xXM_NL
-+ M2 ENLB VSS VSS 
++ M2 ENLB M1 VSS 
 + sg13_lv_nmos
 + w='0.6u' l='0.13u' ng='1' m='1' 
 
@@ -53,7 +63,7 @@ xXM_PE
 xXM_PQ
 + QMB QM M3 VDD 
 + sg13_lv_pmos
-+ w='0.3u' l='0.13u' ng='1' m='1' 
++ w='0.9u' l='0.13u' ng='1' m='1' 
 
 xXM_PI
 + M3 IN VDD VDD 
@@ -68,12 +78,12 @@ xXM_PL
 xXM_IP
 + QM QMB VDD VDD 
 + sg13_lv_pmos
-+ w='0.3u' l='0.13u' ng='1' m='1' 
++ w='0.9u' l='0.13u' ng='1' m='1' 
 
 xXM_IN
 + QM QMB VSS VSS 
 + sg13_lv_nmos
-+ w='0.3u' l='0.13u' ng='1' m='1' 
++ w='0.9u' l='0.13u' ng='1' m='1' 
 
 xXS_NQ
 + SL QMB VSS VSS 
@@ -90,25 +100,30 @@ xXS_NI
 + sg13_lv_nmos
 + w='0.15u' l='0.13u' ng='1' m='1' 
 
+xXS_NS
++ S1 ENC VSS VSS 
++ sg13_lv_nmos
++ w='0.3u' l='0.13u' ng='1' m='1' 
+
 xXS_PQ
-+ SL QMB S2 VDD 
++ S2 QMB VDD VDD 
 + sg13_lv_pmos
 + w='1.2u' l='0.13u' ng='1' m='1' 
 
 xXS_PB
-+ S2 SLB VDD VDD 
++ SL SLB S2 VDD 
 + sg13_lv_pmos
 + w='0.3u' l='0.13u' ng='1' m='1' 
 
 xXS_PI
-+ S2 IN VDD VDD 
++ SL IN S2 VDD 
 + sg13_lv_pmos
 + w='0.54u' l='0.13u' ng='1' m='1' 
 
 xXS_IP
 + SLB SL VDD VDD 
 + sg13_lv_pmos
-+ w='0.3u' l='0.13u' ng='1' m='1' 
++ w='0.6u' l='0.13u' ng='1' m='1' 
 
 xXS_IN
 + SLB SL VSS VSS 
@@ -118,12 +133,12 @@ xXS_IN
 xXS_OP
 + ENC SLB VDD VDD 
 + sg13_lv_pmos
-+ w='1.16u' l='0.13u' ng='1' m='1' 
++ w='2.29u' l='0.13u' ng='1' m='1' 
 
 xXS_ON
 + ENC SLB VSS VSS 
 + sg13_lv_nmos
-+ w='0.77u' l='0.13u' ng='1' m='1' 
++ w='1.54u' l='0.13u' ng='1' m='1' 
 
 xXFP_P
 + GP C VDD VDD 
@@ -173,12 +188,17 @@ xXFN_H
 xXE1_P
 + D EN VDD VDD 
 + sg13_lv_pmos
-+ w='0.15u' l='1.22u' ng='1' m='1' 
++ w='0.15u' l='0.71u' ng='1' m='1' 
 
 xXE1_N
 + D EN VSS VSS 
 + sg13_lv_nmos
 + w='0.86u' l='0.13u' ng='1' m='1' 
+
+xXE1_C
++ VDD D VDD VDD 
++ sg13_lv_pmos
++ w='1.98u' l='0.5u' ng='1' m='1' 
 
 xXE2_P
 + ENLB D VDD VDD 
@@ -193,12 +213,12 @@ xXE2_N
 xXE3_P
 + ENL ENLB VDD VDD 
 + sg13_lv_pmos
-+ w='1.88u' l='0.13u' ng='1' m='1' 
++ w='1.89u' l='0.13u' ng='1' m='1' 
 
 xXE3_N
 + ENL ENLB VSS VSS 
 + sg13_lv_nmos
-+ w='3.75u' l='0.13u' ng='1' m='1' 
++ w='3.78u' l='0.13u' ng='1' m='1' 
 
 xXD1_P
 + N2 N1 VDD VDD 
