@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3), from the burst stimuli tried on the signed-off cell (B1 and B2), from the review of the repairs (V1 to V3 and V5), and from the review of the equation set as built (A1 to A11). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
+This table holds every finding against the plan of the class-D unit cell and its tool, from the first review of the plan (R1 to R9), from the second (cases C1 to C3), from the burst stimuli tried on the signed-off cell (B1 and B2), from the review of the repairs (V1 to V3 and V5), from the review of the device-voltage repair (D1 to D8), and from the review of the equation set as built (A1 to A11). Each row gives the failing case as it was found, its severity, what was done about it or why nothing was, and the test, sign-off row or run that covers it. A part that is not built yet is named with the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -85,12 +85,12 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - V1
      - Inner stack nodes are coupled below VSS, so driver devices exceed the models' 1.6 V at the nominal supply. On the extracted cell at tt on the burst stimulus, XFP_N held 1.627 V (FP at -0.12 V for over 20 ns of a parked interval) and XM_NE 1.668 V (M1 at -0.16 V), and the models' SOA check (SWSOA=1) flagged XFP_N on the disable stimulus. The stress bench, once written, found more: at tt 14 devices over 1.6 V, up to 1.645 V, several of them on nodes that a 30 ps edge of EN or IN takes beyond a rail (D, QM, QMB, N1, SLB).
      - high
-     - The stress bench (``benches/stress.py``) and the row device_vmax, 1.6 V at tt, slow_hot, sf and fs on the extracted cell (``doc/stress.rst``). On the disable stimulus at tt it named the same 11 devices over 1.6 V as the models' check (``scripts/soa-compare`` on the cell of 4352da0). Every inner node was mended by the order of its stack, a small holding device or capacitance: XFP_R holds FP and XM_NR holds M1 (with XM_NE moved to the foot of the master's stack), XS_NS holds S1, XS_PQ moved to the top of its stack for S2, MOS capacitors on G1 (XG_C) and D (XE1_C), and wider holding devices on QM, QMB, N1 and SLB. The largest device voltage went from 1.645 to 1.592 V at tt, from 1.647 to 1.592 V at sf and from 1.657 to 1.592 V at fs. The cell grew from 2675.6 to 3131.4 um2.
+     - The stress bench (``benches/stress.py``) and the row device_vmax, 1.6 V at tt, slow_hot, sf and fs on the extracted cell (``doc/stress.rst``). On the disable stimulus at tt it named the same 11 devices over 1.6 V as the models' check (``scripts/soa-compare`` on the cell of 4352da0). Every inner node was mended by the order of its stack, a small holding device or capacitance: XFP_R holds FP and XM_NR holds M1 (with XM_NE moved to the foot of the master's stack), XS_NS holds S1, XS_PQ moved to the top of its stack for S2 with a wider XS_PB to hold SL, MOS capacitors on G1 (XG_C) and D (XE1_C), and wider holding devices on QM, QMB, N1, SL and SLB. The largest device voltage went from 1.645 to 1.589 V at tt, from 1.647 to 1.595 V at sf and from 1.657 to 1.586 V at fs in the sign-off run of the final cell, which passes whole. The cell grew from 2675.6 to 3133.3 um2, and pout_ratio fell from 0.7521 to 0.7436 at slow_hot (``doc/stress.rst``).
      - device_vmax in the sign-off run; ``tests/test_stress.py`` (the device list of the committed and an extracted netlist, values just under and over 1.6 V, the worst of two devices in both orders, RMS against a hand calculation and ngspice's own measure, a damaged or missing waveform); ``tests/test_soa_compare.py``.
    * - V2
      - device_vmax left fast_cold unjudged, where the coupling is strongest (XFP_N 1.787 V and XM_NE 1.810 V), and read only Vds, Vgs and Vgd, while the models limit the body pairs too.
      - high
-     - The row device_vmax_fast_cold holds 1.76 V at fast_cold (1.6 / 1.5 of its 1.65 V supply). The bench measures all six pairs, and 8 of the 13 devices over 1.6 V at tt with XFP_R alone had their largest voltage on a body pair (among them XM_NQ and XE2_P on Vgb, XM_IN and XE1_P on Vdb). The device list is read from the netlist under test. At fast_cold the largest device voltage went from 1.810 to 1.752 V. XG_C was first drawn at twice the gate area of the nmos on G1 and left 1.7602 V at fast_cold, so it is three times.
+     - The row device_vmax_fast_cold holds 1.76 V at fast_cold (1.6 / 1.5 of its 1.65 V supply). The bench measures all six pairs, and 8 of the 13 devices over 1.6 V at tt with XFP_R alone had their largest voltage on a body pair (among them XM_NQ and XE2_P on Vgb, XM_IN and XE1_P on Vdb). The device list is read from the netlist under test. At fast_cold the largest device voltage went from 1.810 to 1.751 V. XG_C at twice and at three times the gate area of the nmos on G1 left 1.7602 V and 1.780 V at fast_cold, so it is five times.
      - device_vmax_fast_cold in the sign-off run; ``tests/test_stress.py``.
    * - V3
      - The layout generator refused a record that the sizing writes. Sized at a 120 ohm load and a higher supply, the record had 3 chain stages and 4 keeper diodes of 1 by 0.5 um a side, and ``make build`` stopped with ``no room for the keeper columns between MN and the right end of the cell``. The keeper columns had one place, right of MN under MP, which only the committed cell's three small diodes fit. The refinement, which lays out the record it picks, would have stopped the same way.
@@ -224,6 +224,61 @@ The synchroniser as built, with the buffer on ENC, the stronger set and reset pa
      - low
      - Corrected with T4 and with the extracted wake figures.
      - This page and ``doc/bursts.rst``.
+
+Review of the device-voltage repair
+-----------------------------------
+
+The repair of V1 and V2 adds devices to the driver and reorders three of its stacks, so it had a separate review by a fresh reviewer of the work tree before the last round of changes. The reviewer ran the stress bench on the extracted cell at tt and fast_cold, the disable sweep of eight phases at tt on the extracted cell, the off bench at fast_cold at 27 °C, a C-V run of the two capacitor polarities, and a sweep of 80 EN cases (16 rise and fall phases, short low pulses while running, short high pulses while parked) on the schematics of the new and the old cell at tt and slow_hot. It ran no mismatch, no sf or fs and no SKY130, and the sweeps of EN were not run on the extracted cell. The fixes and what was measured after them are in ``doc/stress.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - The asynchronous reset was slower: EN's fall reached ENC in 186 ps against 133 ps at tt, and 272 ps against 196 ps at slow_hot, because SLB rose through XS_IP at the latch size into the wider ENC buffer. A disable at EN phases that the old cell passed cleanly left a runt on C (78 ps at tt, GP down to 0.38 V).
+     - medium
+     - XS_IP twice the latch size: 156 to 161 ps at tt and 227 to 233 ps at slow_hot on the schematic of the final record. The runt windows of finding S7 are still there and have moved: at tt the new cell takes GP down to 0.35 V with EN falling at 0.125 of a period, the old one at 0.1875, and at slow_hot the new cell takes GP to about 1.0 V at phase 0. Not removed.
+     - disable_phase (eight phases at tt) and the burst rows on the extracted cell; the sweep of EN was run once with scratch scripts and has no row.
+   * - D2
+     - The master set more slowly on a wake. With EN rising at 0.375 and 0.4375 of a period, QMB dipped to 0.76 V and recovered and the cell started a period later, because XM_PQ and XM_PL at three times the latch size fought the set path while ENLB rose.
+     - medium
+     - XM_PL is back at the latch size. The final cell still starts a period later in the same two cases at tt on the schematic, because D, with XE1_C, falls more slowly after EN's rise, so ENLB rises later and ENL falls 110 ps after EN against 90 ps. wake_t90 allows 10 ns. A master set close to IN's fall is the mechanism of S1, whose window was not measured again.
+     - wake_t90 and the burst rows on the extracted cell; no row for the window of S1.
+   * - D3
+     - XE1_C was an nmos with its channel on VSS, depleted while D is near VSS: 3.8 fF there against 13.6 fF at 1.5 V, so D's dip barely changed, while the full capacitance slowed D's fall when EN rises.
+     - medium
+     - XE1_C is a pmos with its channel on VDD, 12.6 fF at D = 0 V for the same area, and XG_C is drawn the same way.
+     - device_vmax at every corner.
+   * - D4
+     - The off-state current rose from 149.9 to 173.5 nA at fast_cold, 27 °C, on the schematic (170.7 nA extracted), against the 200 nA of leak_off. XFP_R and XM_NR remove two stacks, and several devices that are off while parked are wider.
+     - medium
+     - Kept: leak_off is met at 158.4 nA in the sign-off run of the final cell. The case of finding S4, a parked cell with IN running, drew 191.7 nA before this change and was not measured again.
+     - leak_off on the extracted cell.
+   * - D5
+     - The stress bench ran the disable and burst decks only at their default EN phase, while disable_phase and reenable_overshoot let the power devices reach 1.10 of their steady peak, about 1.65 V.
+     - medium
+     - The disable deck now runs at four phases of the carrier. The burst deck still runs at one phase and the sweeps of the phase rows at tt only; the power devices' figure there is the ratio, not the voltage.
+     - device_vmax on the seven runs of the stress bench.
+   * - D6
+     - The pa deck ran twice inside the stress bench, because ngspice's batch mode runs a deck's own analysis again after a control block.
+     - low
+     - The control block that the bench adds ends with quit.
+     - ``tests/test_stress.py``.
+   * - D7
+     - The comments claimed that the restore devices leave the logic as it was. EN pulses shorter than about 0.1 ns no longer reset the slave, and the delays through the synchroniser moved.
+     - low
+     - The comments and ``doc/stress.rst`` say that the steady states and the ordered sequences are unchanged, and give the measured differences.
+     - The sweep of EN, run once.
+   * - D8
+     - The substrate tap added under the synchroniser's nmos row for LU.b is a single contact of 0.5 by 0.5 um, and the lone devices leave gaps in the opposite rows.
+     - low
+     - Kept: LU.b is met by distance and LVS and DRC pass. A tap along the whole row is left for a later layout change.
+     - drc in the sign-off run.
 
 Review of the equation set
 --------------------------

@@ -194,6 +194,9 @@ def _size(kit, tables, say):
     for name in ("XM_IP", "XM_IN", "XM_PQ"):
         devices[name] = _device(kit, 3 * kit.latch_um)
     devices["XS_IP"] = _device(kit, 2 * kit.latch_um)
+    # XS_PB holds SL while the cell runs against the rise of IN, which XS_PI, at the top of the slave's pull-up,
+    # couples into SL; at latch size SL rose to 1.606 V at sf where a disable met IN's rise
+    devices["XS_PB"] = _device(kit, 3 * kit.latch_um)
     fixed_in_ff = sum(devices[name]["w"] * (cap_p if nets[1] == "pmos" else cap_n)
                       for name, nets in topology.FIXED.items() if name.startswith(("XM_", "XS_")) and nets[3] == "IN" and name != "XS_PI")
 

@@ -113,7 +113,7 @@ xXS_PQ
 xXS_PB
 + SL SLB S2 VDD 
 + sg13_lv_pmos
-+ w='0.3u' l='0.13u' ng='1' m='1' 
++ w='0.9u' l='0.13u' ng='1' m='1' 
 
 xXS_PI
 + SL IN S2 VDD 

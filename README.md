@@ -60,7 +60,7 @@ python -m sicdsize report --kit sg13g2 --limits my.limits.toml --record my.toml 
 
 ### Device voltages
 
-The sign-off runs the stress bench (`benches/stress.py`) at every corner: the pa, wake, disable and burst stimuli on the extracted cell, with the largest voltage across each terminal pair of every transistor of the netlist. The rows device_vmax (1.6 V at tt, slow_hot, sf and fs) and device_vmax_fast_cold (1.76 V) judge it, and are still missed, so they stand in `signoff/pending` and the verdict is `SIGNOFF OPEN`. Each corner's run folder, `build/signoff/classd_sg13g2/spec/stress/<corner>/`, holds `stress.txt` with every device. `make stress-doc` writes the tables of `doc/stress.rst` from them after `make signoff-sg13g2`, and `scripts/soa-compare` sets the bench beside the models' own check (SWSOA=1) on one stimulus.
+The sign-off runs the stress bench (`benches/stress.py`) at every corner: the pa, wake, disable (at four EN phases) and burst stimuli on the extracted cell, with the largest voltage across each terminal pair of every transistor of the netlist. The rows device_vmax (1.6 V at tt, slow_hot, sf and fs) and device_vmax_fast_cold (1.76 V) judge it. Each corner's run folder, `build/signoff/classd_sg13g2/spec/stress/<corner>/`, holds `stress.txt` with every device. `make stress-doc` writes the tables of `doc/stress.rst` from them after `make signoff-sg13g2`, and `scripts/soa-compare` sets the bench beside the models' own check (SWSOA=1) on one stimulus.
 
 ## Results
 
