@@ -108,7 +108,7 @@ range-doc: range
 	$(TOOL) scripts/range-doc
 
 # the tables of doc/stress.rst, from the stress runs of the last sign-off run
-stress-doc:
+stress-doc: setup
 	$(TOOL) scripts/stress-doc
 
 test:

@@ -3,7 +3,6 @@ import argparse
 import dataclasses
 import math
 import operator
-import os
 import re
 import subprocess
 import sys
@@ -94,7 +93,7 @@ def devices(text, top, models):
     found = []
 
     def walk(cell, path, ports):
-        names, elements = cells[cell]
+        _, elements = cells[cell]
 
         def node(net):
             return ports[net.lower()] if net.lower() in ports else path + (net,)
@@ -236,8 +235,6 @@ def measure(found, names, stimulus, times, waves, bench_nets, instance, groups):
         table = groups.setdefault(name, {"kind": device.kind, "fingers": set(), "pairs": {pair: Worst() for pair in PAIRS}})
         table["fingers"].add(device.name)
         for pair, (first, second) in PAIRS.items():
-            if first == second:
-                continue
             a, b = nodes[first], nodes[second]
             if a is None and b is None:
                 value, moment = 0.0, times[0]
@@ -271,8 +268,8 @@ def power_pair(found, names, times, waves, bench_nets, instance, fc):
     return figures
 
 
-def table(groups, limit, corner, vdd, netlist):
-    lines = [f"# device voltages at {corner} ({vdd:g} V) of {netlist}; the largest over the stimuli {', '.join(STIMULI)}",
+def table(groups, limit, corner, vdd, netlist, stimuli):
+    lines = [f"# device voltages at {corner} ({vdd:g} V) of {netlist}; the largest over the stimuli {', '.join(stimuli)}",
              f"# {'device':<14} {'kind':<5} {'fingers':>7} {'worst':>7} {'pair':<4} {'stimulus':<10} {'at ns':>9} "
              + " ".join(f"{pair:>6}" for pair in PAIRS)]
     ranked = sorted(groups.items(), key=lambda item: -max(worst.value for worst in item[1]["pairs"].values()))
@@ -320,6 +317,8 @@ def main():
 
     try:
         kit = kits.kit(options.kit)
+        if kit.vmax is None:
+            raise kits.KitError(f"the kit {kit.name} gives no voltage limit of its transistor models")
         models = {kit.nmos: "nmos", kit.pmos: "pmos"}
         folder = Path(setting("SIGNOFF_DIR"))
         header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
@@ -354,7 +353,7 @@ def main():
         print(f"stress: {error}", file=sys.stderr)
         return 1
 
-    lines, over = table(groups, kit.vmax, corner, vdd, netlist)
+    lines, over = table(groups, kit.vmax, corner, vdd, netlist, stimuli)
     (folder / "stress.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     print(f"over the model limit of {kit.vmax:g} V: {', '.join(over) if over else 'none'}")

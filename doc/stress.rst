@@ -46,7 +46,7 @@ XD1_N   1.6129     1.6126
 XD1_P   1.6094     1.6094
 ======  =========  ==========
 
-The models read the voltages at the transistor's inner nodes and at rejected time steps as well, so three of their values are a few millivolts higher.
+The models read the voltages at the transistor's inner nodes and at rejected time steps as well, so three of their values are a few millivolts higher. On the cell of this change, in the run folder of its sign-off run at tt, the same comparison found no device over 1.6 V by either.
 
 Inner nodes and overshoot
 -------------------------

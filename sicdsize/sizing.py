@@ -239,10 +239,10 @@ def _size(kit, tables, say):
     xe3_ff = devices["XE3_P"]["w"] * cap_p + devices["XE3_N"]["w"] * cap_n
     devices["XE2_P"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.taper, typical)[0]
     devices["XE2_N"] = _inverter(kit, (enlb_ff + xe3_ff) / kit.late_taper, typical)[1]
-    # XE1_C doubles the gate area on D, which halves the step that XE1_N's channel charge leaves on D when EN falls
-    # (0.137 V below VSS on the extracted cell at tt without it). XE1_N is sized for D without it, so that the
-    # charge stays as it was; D falls more slowly when EN rises. The pmos is in inversion while D is low, which is
-    # where the delay of the late disable and the step both fall, so its full gate capacitance is counted.
+    # XE1_C doubles the gate area on D, which about halves the step that XE1_N's channel charge leaves on D when EN
+    # falls (0.137 V below VSS on the extracted cell at tt without it, 0.070 V with it). XE1_N is sized for D
+    # without it, so that the charge stays as it was, and D falls more slowly when EN rises. The pmos is in inversion
+    # while D is low, where the delay of the late disable and the step both fall, so its full gate capacitance counts.
     devices["XE1_C"] = _device(kit, (devices["XE2_P"]["w"] + devices["XE2_N"]["w"]) * kit.lmin / CAP_LENGTH, CAP_LENGTH)
     d_ff = _wired(kit, devices["XE2_P"]["w"] * cap_p + devices["XE2_N"]["w"] * cap_n)
     devices["XE1_N"] = _inverter(kit, d_ff / kit.taper, typical)[1]

@@ -24,7 +24,8 @@ FIXED = {
     "XG_NB": ("classd_driver", "nmos", "G1", "ENC", "VSS", "VSS"),
     # enable synchroniser, master: QMB = not(EN and (QM or (IN and ENLB))), set while IN is high. EN's device stands
     # at the foot of the stack, and XM_NR beside it holds M1 at VSS while parked, where every device above is off.
-    # ENL is high only while ENLB is low and QM has fallen, so XM_NR changes no logic.
+    # ENL is high only while ENLB is low and QM has fallen, so XM_NR leaves the steady states and the ordered disable
+    # and wake as they were; the delays through a transition are not the same.
     "XM_NE": ("classd_driver", "nmos", "M1", "EN", "VSS", "VSS"),
     "XM_NR": ("classd_driver", "nmos", "M1", "ENL", "VSS", "VSS"),
     "XM_NQ": ("classd_driver", "nmos", "QMB", "QM", "M1", "VSS"),
@@ -37,8 +38,8 @@ FIXED = {
     "XM_IP": ("classd_driver", "pmos", "QM", "QMB", "VDD", "VDD"),
     "XM_IN": ("classd_driver", "nmos", "QM", "QMB", "VSS", "VSS"),
     # slave: SL = not(QMB or (SLB and IN)), set while IN is low, and buffered to ENC. XS_NS holds S1 at VSS while the
-    # cell runs and ENC is high, and SLB is low; XS_PQ stands at the top of its stack, so that S2 is never left at VDD
-    # under the rise of IN while parked.
+    # cell runs (ENC high, SLB low). XS_PQ stands at the top of its stack, so that S2 is never left at VDD under the
+    # rise of IN while parked.
     "XS_NQ": ("classd_driver", "nmos", "SL", "QMB", "VSS", "VSS"),
     "XS_NB": ("classd_driver", "nmos", "SL", "SLB", "S1", "VSS"),
     "XS_NI": ("classd_driver", "nmos", "S1", "IN", "VSS", "VSS"),

@@ -40,3 +40,14 @@ def test_largest_value_of_a_device_in_both_orders():
 def test_garbled_or_missing_transient_fails(text, says):
     with pytest.raises(soa.WaveformError, match=says):
         soa.flagged(text, "xdut")
+
+
+def test_missing_run_folder_fails_in_one_line(tmp_path):
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "soa-compare"), "--kit", "sg13g2", "--folder",
+                           str(tmp_path / "none"), "--reference", str(ROOT / "views/sg13g2/classd_unit.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("soa-compare: ") and "Traceback" not in done.stderr

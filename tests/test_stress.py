@@ -121,7 +121,7 @@ def measured(values, other=None):
     waves["v(xdut.a_30_40)"] = list(other or [0.0] * len(times))
     groups = {}
     worst = stress.measure(found, names, "pa", times, waves, bench, "xdut", groups)
-    return worst, stress.table(groups, LIMIT, "tt", 1.5, "extracted.spice")
+    return worst, stress.table(groups, LIMIT, "tt", 1.5, "extracted.spice", ["pa"])
 
 
 @pytest.mark.parametrize("dip, over", [(-0.0999, False), (-0.1001, True)])

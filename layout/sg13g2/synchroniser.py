@@ -1,12 +1,13 @@
 """The enable synchroniser of classd_unit: columns of small devices, each pmos over the nmos that shares its gate, and
-the nmos that holds the master's inner node alone in a column of its own."""
+the nmos devices that hold inner nodes of the latches, each alone in its column."""
 
 from canvas import DrawError, snap
 from devices import PAD, RAIL_VIA
 
-# columns from the left, each a pmos and the nmos on the same gate
-COLUMNS = [("XM_PL", "XM_NL"), ("XM_PQ", "XM_NQ"), ("XM_IP", "XM_IN"), ("XM_PE", "XM_NE"), (None, "XM_NR"), ("XM_PI", "XM_NI"),
-           ("XS_PI", "XS_NI"), ("XS_PQ", "XS_NQ"), ("XS_PB", "XS_NB"), (None, "XS_NS"), ("XS_IP", "XS_IN"), ("XS_OP", "XS_ON")]
+# columns from the left, each a pmos and the nmos on the same gate, or an nmos alone
+COLUMNS = [("XM_PL", "XM_NL"), ("XM_PQ", "XM_NQ"), ("XM_IP", "XM_IN"), ("XM_PE", "XM_NE"), (None, "XM_NR"),
+           ("XM_PI", "XM_NI"), ("XS_PI", "XS_NI"), ("XS_PQ", "XS_NQ"), ("XS_PB", "XS_NB"), (None, "XS_NS"),
+           ("XS_IP", "XS_IN"), ("XS_OP", "XS_ON")]
 
 # nets that cross the gap between the two rows on Metal1, from their strips
 CROSSING = ("QMB", "QM", "SL", "SLB", "ENC")
@@ -45,7 +46,7 @@ class Synchroniser:
         self.columns = []
         for names in COLUMNS:
             upper, lower = (pieces[name] if name else None for name in names)
-            if upper is None and lower is None or lower is None:
+            if lower is None:
                 raise DrawError(f"a column of the synchroniser needs its nmos: {names}")
             if upper is not None and upper.device.g != lower.device.g:
                 raise DrawError(f"{names[0]} and {names[1]} share a column but not a gate")
