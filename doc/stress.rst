@@ -46,7 +46,7 @@ XD1_N   1.6129     1.6126
 XD1_P   1.6094     1.6094
 ======  =========  ==========
 
-The models read the voltages at the transistor's inner nodes and at rejected time steps as well, so three of their values are a few millivolts higher. On the cell of this change, in the run folder of its sign-off run at tt, the same comparison found no device over 1.6 V by either.
+The models read the voltages at the transistor's inner nodes and warn at every iteration of the solver, which would explain why three of their values are a few millivolts higher; that was not examined further. On the cell of this change, in the run folder of its sign-off run at tt, the same comparison found no device over 1.6 V by either.
 
 Inner nodes and overshoot
 -------------------------
@@ -87,9 +87,9 @@ Tried and dropped, each on the stress bench unless said otherwise:
 - XE1_C as an nmos with its channel on VSS. It is depleted while D is low, 3.8 fF against 12.6 fF for the pmos of the same area at tt (a C-V run on the schematic), so it hardly reduced D's dip.
 - XM_PL at three times the latch size beside XM_PQ. It fights the master's set path while ENLB rises, and it is not needed for QMB.
 - XS_IP at the latch size with the wider ENC buffer. EN's fall then took 186 ps instead of 133 ps to reach ENC at tt on the schematic, which moved the EN phases at which a disable leaves a runt.
-- XG_C at two and at three times the gate area of XG_NA and XG_NB, which left 1.7602 V and 1.780 V at fast_cold.
+- XG_C at two and at three times the gate area of XG_NA and XG_NB, which left 1.7602 V (with XS_IP still at the latch size) and 1.780 V at fast_cold.
 
-Largest device voltage on the extracted cell before and after, from ``signoff sim signoff/classd_sg13g2.toml stress --corner CORNER`` at commit 4352da0 (four runs) and from the sign-off run of the tree of the commit that added XS_PB's width (seven runs):
+Largest device voltage on the extracted cell before and after, from ``signoff sim signoff/classd_sg13g2.toml stress --corner CORNER`` at commit 4352da0 (four runs) and from the sign-off run of commit e047068 (seven runs):
 
 ==========  ==========================  ===============================
 Corner      Before                      After
@@ -101,7 +101,7 @@ sf          1.647 XM_NQ vgb (disable)   1.595 XM_NQ vgb (disable_q1)
 fs          1.657 XM_NE vds (burst)     1.586 XM_NI vdb (burst)
 ==========  ==========================  ===============================
 
-Both rows are met, with 4.6 mV to spare at sf and 8.6 mV at fast_cold. The cell grew from 2675.6 to 3133.3 um2, mostly because the synchroniser has two columns more and a taller row. The other rows of the specification moved as follows between the sign-off run of 999df77 (XFP_R alone) and that of these changes, all on the extracted cell: pout_ratio from 0.7521 to 0.7436 at slow_hot, drain_eff from 0.3924 to 0.3894, leak_off from 155.7 to 158.4 nA at fast_cold temp=27, wake_t90 from 0.833 to 1.667 ns (one period more, at slow_hot), disable_phase from 1.0546 to 1.0494 and split_recovery from 6.16 to 6.18 us.
+Both rows are met, with 4.6 mV to spare at sf and 8.6 mV at fast_cold. The cell grew from 2675.6 to 3133.3 um2, mostly because the synchroniser has two columns more and a taller row. The other rows of the specification moved as follows between the sign-off run of 999df77 (XFP_R alone) and that of these changes, all on the extracted cell: pout_ratio from 0.7521 to 0.7436 at slow_hot, drain_eff from 0.3924 to 0.3894, leak_off from 155.7 to 158.4 nA at fast_cold temp=27, wake_t90 from 0.833 to 1.667 ns (one period more, at slow_hot), disable_phase from 1.0545 to 1.0494, reenable_overshoot_corners from 1.074 to 1.0705 and split_recovery from 6.16 to 6.18 us.
 
 Side effects
 ------------
