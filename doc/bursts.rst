@@ -16,13 +16,13 @@ EN reaches the cell by two paths.
      - EN falls
      - EN rises
    * - late disable (XE1 to XE3, nets D, ENLB, ENL)
-     - D rises through the weak pull-up XE1_P, so ENLB falls and ENL rises about three load time constants later (2 ns at tt) and MN is released
+     - D rises through the weak pull-up XE1_P, so ENLB falls and ENL rises some load time constants later (2.54 ns at tt, see Device voltages). MN's gate then discharges through XFN_H alone, so MN is released later still.
      - D falls at once through XE1_N, ENL falls and MN is held on again through XFN
    * - synchroniser (XM and XS, nets QM, QMB, SL, SLB, ENC)
      - ENC falls within a period whatever IN does, the input gate XG parks the chain low, MP is released and MN takes OUT
      - the master sets while IN is high and ENLB is high, the slave passes it on at the next falling edge of IN, and the chain starts at the rising edge after that
 
-The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and a buffer inverter drives ``ENC = not SLB``. SL therefore starts to rise only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has what the slave leaves of the low half period to settle before it can reach the chain. With the slave at latch size the slave and the buffer took 125 to 135 ps of the 208 ps at the slow models, so ENC could still rise after IN when the master decided late: in a band of EN's rise time of about 3 ps in every period at slow_hot the first MP half period was cut short, to 169.5 ps, with a ratio of 1.087 (design review, T4). The slave's rising path is now drawn stronger, and the band has not been measured again. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
+The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and a buffer inverter drives ``ENC = not SLB``. SL therefore starts to rise only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has what the slave leaves of the low half period to settle before it can reach the chain. With the slave at latch size the slave and the buffer took 125 to 135 ps of the 208 ps at the slow models, so ENC could still rise after IN when the master decided late: in a band of EN's rise time of about 3 ps in every period at slow_hot the first MP half period was cut short, to 169.5 ps, with a ratio of 1.087 (design review, T4). The slave's rising path is now drawn stronger. On the extracted cell at slow_hot ENC still rises with IN's rising edge, so the first MP half period is short at most phases of EN, and a runt in a narrow band of them. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
 
 A master that is set exactly at a falling edge of IN can still leave the slave undecided at the next rising edge. With EN's rise moved in steps of 0.02 ps across that point on the schematic at slow_hot, the re-enable ratio reached 1.10001 at one step, just over the limit, (EN rising 1071.84 ps after its fall, a step of a 200th of a period) and stayed under 1.10 at every other, so the window is narrower than 0.04 ps of the 417 ps period.
 
@@ -74,7 +74,7 @@ Limit on the split's recovery
 
 While the tank rings down, MN holds OUT at VSS and empties the load's series capacitor. After MN is released only the keeper and the leakage of the power pair charge that capacitor and OUT's own drain capacitance back to half supply, so the split of the specification, which is judged at the operating point, is reached some microseconds after a disable. During that time MP holds more than its share, up to the whole supply, as the off device of the pair does in every half period of normal operation.
 
-The limit follows from the shortest time for which a low-duty-cycle radio parks the amplifier between two of its own transmissions. In Bluetooth Low Energy two packets on the same channel are separated by the inter frame space T_IFS of 150 us (Bluetooth Core Specification, Volume 6, Part B, Section 4.1), and the transmitter turns to receive in that interval. The split must be back within a tenth of it, 15 us, so that the power devices hold the split for at least 90% of the shortest off interval and every wake that the protocol allows finds the cell in the state that the wake bench starts from. The factor of ten leaves room for the temperatures and supplies between the corners and for the spread of the keeper's current.
+The limit follows from the shortest time for which a low-duty-cycle radio parks the amplifier between two of its own transmissions. In Bluetooth Low Energy two packets on the same channel are separated by the inter frame space T_IFS of 150 us (Bluetooth Core Specification, Volume 6, Part B, Section 4.1), and the transmitter turns to receive in that interval. The split must be back within a tenth of it, 15 us, so that the power devices hold the split for at least 90% of the shortest off interval and every wake that the protocol allows finds the cell in the state that the wake bench starts from. The limit is judged at the five corners. The keeper's current falls steeply with temperature, so at -40 °C with the slow or fs models at the low supply the split fails to return within T_IFS (design review, T3).
 
 The recovery is predicted by the sizing, which integrates C dV / I from OUT at VSS to 40% of the supply with the keeper's and the power pair's currents from the device tables. On the schematic at tt the prediction without the wiring allowance is 8% above the recover bench, which ``tests/test_predictions.py`` holds within 20%.
 

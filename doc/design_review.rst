@@ -70,12 +70,12 @@ This table holds every finding against the plan of the class-D unit cell and its
    * - C3
      - The optimiser can move driver power into the ideal IN source, where drain_eff does not count it.
      - medium
-     - The sizing holds the IN capacitance under a limit of the kit (5 fF on SG13G2; the chain and the synchroniser's IN gates take 4.985 fF). The pa bench prints the power delivered by the IN source and the efficiency with it counted. The refinement, which must hold the same limit and score that efficiency, is not built yet (``sicdsize:tool:refine:in_power``).
+     - The sizing holds the gate capacitance on IN under a limit of the kit (5 fF on SG13G2; the chain and the synchroniser's IN gates take 4.985 fF). The pa bench prints the power delivered by the IN source and the efficiency with it counted. The refinement, which must hold the same limit and score that efficiency, is not built yet (``sicdsize:tool:refine:in_power``).
      - Binding row drain_eff_in of the project's configuration.
    * - B1
      - A re-enable inside the late-disable window overstresses MP. EN falls, stays low for 0.2 to 10 ns and rises while GN is still releasing MN, so GN snaps low and GP falls while OUT floats near 0 and the GP edge couples OUT to -0.33 V. On the extracted cell at tt MP reached 1.140 of its steady peak (t_off 3 ns, a quarter period after the carrier's phase 0) and 1.135 after a 200 ps glitch; on the schematic 15 of 36 runs exceeded 1.10, up to 1.204 at tt and 1.142 at fast_cold. F2 below is the same case.
      - high
-     - Fixed. An enable synchroniser (``doc/bursts.rst``) lets a rising EN reach the input gate only at a falling edge of IN and only once ENLB is high, so MN holds OUT until the first full MP half period, and a falling EN resets it at once. XE2_N and XE3_P, which carry only the late disable's slow edges, drive with a late taper of 16, which keeps their gate current while parked small and leaves leak_off where it was with the synchroniser's devices added (149.9 nA at fast_cold temp=27 on the schematic, 150.3 nA before). On the schematic, with the whole sweep at every corner, the worst ratio is 1.085 (slow_hot, a quarter period); on the extracted cell it is 1.036 over the whole sweep at tt and 1.075 at slow_hot for the three cases that are worst at tt (sign-off run of commit 38ef032).
+     - Fixed. An enable synchroniser (``doc/bursts.rst``) lets a rising EN reach the input gate only at a falling edge of IN and only once ENLB is high, so MN holds OUT until the first MP half period, and a falling EN resets it at once. XE2_N and XE3_P, which carry only the late disable's slow edges, drive with a late taper of 16, which keeps their gate current while parked small and leaves leak_off where it was with the synchroniser's devices added (149.9 nA at fast_cold temp=27 on the schematic, 150.3 nA before). On the schematic, with the whole sweep at every corner, the worst ratio is 1.085 (slow_hot, a quarter period); on the extracted cell it is 1.036 over the whole sweep at tt and 1.075 at slow_hot for the three cases that are worst at tt (sign-off run of commit 38ef032).
      - Project rows reenable_overshoot (the whole sweep at tt) and reenable_overshoot_corners (its three worst cases at the other corners); ``tests/test_burst.py`` for the bench's cases.
    * - B2
      - The off-state split is reached only microseconds after a disable. MN's hold empties the load's series capacitor, and only the keeper's tens of nA and the power pair's leakage charge it back: MP held 0.654 of the supply 1 us after EN fell at tt, and OUT reached 0.40 of the supply 1.85 us (tt) and 3.19 us (slow_hot) after it. The split rows are judged at the operating point, so no bench saw it.
@@ -102,6 +102,11 @@ This table holds every finding against the plan of the class-D unit cell and its
      - medium
      - Every ``sicdsize`` command and every make target holds a ``flock`` on ``build/<kit>/.lock`` for as long as it runs (``sicdsize/lock.py``). The outermost make takes the folders of its goals, the sign-off and extraction targets included, and becomes the make that does the work; the commands and makes that it starts pass, and a second command stops at once with one line that names the holder's process id. The kernel drops the lock with its last holder, and the ngspice runs that a command starts hold it while they live. ``make extract`` writes into ``build/<kit>/extracted/``. An interrupt cancels the queued runs, kills the running ones by their process ids, stores nothing and ends with one line and exit status 130 (143 for SIGTERM).
      - ``tests/test_lock.py``: SIGINT and SIGTERM to a characterisation whose stand-in runs sleep, a second ``sicdsize`` and a second ``make run`` while a command or a make holds the lock, a holder killed with SIGKILL (refused while its runs live, passed after), nested commands, and a marker of a process that is no ancestor; ``tests/test_bad_input.py`` for an interrupted cache write.
+   * - E1
+     - Four statements claimed more than the extracted cell holds: IN pin capacitance, a full first MP half period, a 2 ns hold of MN, and the split's recovery between corners.
+     - medium
+     - Restated.
+     - No row.
 
 Review of the change to XFP's gating
 ------------------------------------
@@ -175,10 +180,10 @@ The synchroniser of B1 changes the architecture, so it had a separate review, wh
    * - S5
      - t90 is three periods in place of two at some phases of EN, because the synchroniser waits for the next edge of IN.
      - low
-     - Accepted. The latency of one to two periods is the cost of starting every burst with a full MP half period; the wake bench's phase is the specification's.
+     - Accepted. The latency of one to two periods is the cost of starting every burst at a fixed phase of the carrier; the wake bench's phase is the specification's.
      - Binding row wake_t90 at the specified phase.
    * - S6
-     - The IN capacitance is close to the kit's limit, 4.985 of 5 fF, so the chain has no room to grow.
+     - The gate capacitance on IN is close to the kit's limit, 4.985 of 5 fF, so the chain has no room to grow.
      - low
      - Accepted. The sizing gives the slave's IN gate what the chain leaves and fails if the chain does not fit.
      - ``tests/test_sizing.py``; project row drain_eff_in.
@@ -188,7 +193,7 @@ The synchroniser of B1 changes the architecture, so it had a separate review, wh
      - Not fixed. The old cell gave 1.095 in the same case on the schematic, so it is not caused by the synchroniser. The phase sweep of the disable row runs at tt only.
      - Project row disable_phase at tt; locked stretch row disable_overshoot at every corner at its phase.
 
-The synchroniser as built, with the buffer on ENC, the stronger set and reset paths and the late taper, had a second, separate review on the schematic of the sizing record of commit 81b9a52. It ran the burst, wake and recover benches at the five corners and at points outside them (the slow_hot models and supply at 27 °C and -40 °C, tt, sf and fs at -40 °C), EN glitches from 20 ps to 5 ns at many phases, random EN codes with symbols of 1.25 to 2.5 ns, IN stopped high and low, and power-up with EN high. It ran no extracted netlist, no mismatch, no pair or pa bench and no SKY130. Every row held at the five corners. Its findings are below. After the review the slave's rising path was drawn stronger (XS_PQ and XS_IN from 0.6 to 1.2 um, XS_OP from 0.77 to 1.16 um), which the review did not see; T4's band was not measured again on the present record.
+The synchroniser as built, with the buffer on ENC, the stronger set and reset paths and the late taper, had a second, separate review on the schematic of the sizing record of commit 81b9a52. It ran the burst, wake and recover benches at the five corners and at points outside them (the slow_hot models and supply at 27 °C and -40 °C, tt, sf and fs at -40 °C), EN glitches from 20 ps to 5 ns at many phases, random EN codes with symbols of 1.25 to 2.5 ns, IN stopped high and low, and power-up with EN high. It ran no extracted netlist, no mismatch, no pair or pa bench and no SKY130. Every row held at the five corners. Its findings are below. After the review the slave's rising path was drawn stronger (XS_PQ and XS_IN from 0.6 to 1.2 um, XS_OP from 0.77 to 1.16 um), which the review did not see; T4's band on the present record is described in ``doc/bursts.rst`` (row E1).
 
 .. list-table::
    :header-rows: 1

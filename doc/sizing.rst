@@ -76,7 +76,7 @@ Procedure
 
 1. The output pair gets equal on-resistance at the slowest point of the pa rows, the value that leaves pout_ratio at the kit's target once the output edges have taken their share.
 2. The final stages are a fixed fanout below the output pair's gates with their wiring allowance. XFP's series pull-down and XFN's series pull-up are set against the single device of the other edge, which sets the guard time.
-3. The enable synchroniser is drawn small, because apart from its IN gates it switches only when EN moves. Its devices are at the kit's latch size (0.3 um). The master's set devices and the slave's reset pull-down are twice that. The slave's rising path, from EN's decision to ENC, must settle within the low half period of IN at the slow corner with the wiring of the drawn block, so the slave's pull-up on SL and its inverter's pull-down are four times the latch size, and ENC is buffered by an inverter whose pmos is half again as wide as the input gate's. The buffer's nmos is as wide as the input gate's and holds ENC against the coupling from the input gate's series node while the chain runs. The IN gates off the set paths are at the minimum width (0.15 um) to leave room under the limit on IN capacitance, and the slave's IN gate takes what the chain leaves of that limit, up to twice the latch size. A falling EN resets the master through XM_PE and the slave through XS_NQ whatever IN does, and XM_PE is as wide as the input gate's devices, so that ENC falls within a period.
+3. The enable synchroniser is drawn small, because apart from its IN gates it switches only when EN moves. Its devices are at the kit's latch size (0.3 um). The master's set devices and the slave's reset pull-down are twice that. The slave's rising path, from EN's decision to ENC, must settle within the low half period of IN at the slow corner with the wiring of the drawn block. On the extracted cell at slow_hot it does not. For this path the slave's pull-up on SL and its inverter's pull-down are four times the latch size, and ENC is buffered by an inverter whose pmos is half again as wide as the input gate's. The buffer's nmos is as wide as the input gate's and holds ENC against the coupling from the input gate's series node while the chain runs. The IN gates off the set paths are at the minimum width (0.15 um) to leave room under the limit on IN capacitance, and the slave's IN gate takes what the chain leaves of that limit, up to twice the latch size. A falling EN resets the master through XM_PE and the slave through XS_NQ whatever IN does, and XM_PE is as wide as the input gate's devices, so that ENC falls within a period.
 4. The chain has an odd number of inverters, so that it parks low. Counting back from the final stages, each stage drives ``taper`` times its input capacitance with its wiring allowance, until the input gate fits in what the synchroniser leaves of the kit's limit on IN capacitance.
 5. Every device on a static gate that holds the full supply alone when EN is low is drawn at the shortest length that keeps its leakage within 10 nA at the leak_off points, and widened in proportion.
 6. The late disable is sized by the edges that follow EN's rise, which must take MN back within a fraction of a period: XE1_N, XE2_P and XE3_N each drive their load with the chain's taper. The edges that follow EN's fall are slower by design, so XE2_N and XE3_P drive with the late taper (16), which still releases MN within a few nanoseconds and keeps their gate current small while the cell is parked. The weak pull-up gets the length that charges node D to half supply in the kit's number of load time constants.

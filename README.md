@@ -1,6 +1,6 @@
 # sicdsize
 
-sicdsize sizes a power-gated class-D unit amplifier and its driver for an open process kit, and generates its netlist and layout. The cell, `classd_unit`, is a stacked PMOS and NMOS output pair driven by a tapered, cascode-gated inverter chain, after the unit amplifier of "A High-Voltage-Enabled Class-D Polar PA Using Interactive AM-AM Modulation, Dynamic Matching, and Power-Gating for Average PAE Enhancement" (Section III-B). With EN low both output devices are off, a split keeper of diode-connected PMOS devices holds the output at half the supply, and the output device of the N branch is held on for a few load time constants so that the tank rings down before it is released. A synchroniser lets a rising EN through to the chain only at a falling edge of IN, once the N branch holds the output again, so that a burst of any length starts with a full half period of the P branch.
+sicdsize sizes a power-gated class-D unit amplifier and its driver for an open process kit, and generates its netlist and layout. The cell, `classd_unit`, is a stacked PMOS and NMOS output pair driven by a tapered, cascode-gated inverter chain, after the unit amplifier of "A High-Voltage-Enabled Class-D Polar PA Using Interactive AM-AM Modulation, Dynamic Matching, and Power-Gating for Average PAE Enhancement" (Section III-B). With EN low both output devices are off, a split keeper of diode-connected PMOS devices holds the output at half the supply, and the output device of the N branch is held on for a few load time constants so that the tank rings down before it is released. A synchroniser lets a rising EN through to the chain only at a falling edge of IN, once the N branch holds the output again, so that a burst starts at a fixed phase of the carrier.
 
 The tool derives device tables from ngspice runs at every condition of the specification, sizes the cell from device equations, writes the sizing record `designs/<kit>/classd_unit.toml`, and generates the schematic netlist with Hdl21 and the layout with the kit's own device generators.
 
