@@ -22,7 +22,7 @@ EN reaches the cell by two paths.
      - ENC falls within a period whatever IN does, the input gate XG parks the chain low, MP is released and MN takes OUT
      - the master sets while IN is high and ENLB is high, the slave passes it on at the next falling edge of IN, and the chain starts at the rising edge after that
 
-The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and a buffer inverter drives ``ENC = not SLB``. SL therefore starts to rise only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has what the slave leaves of the low half period to settle before it can reach the chain. With the slave at latch size the slave and the buffer took 125 to 135 ps of the 208 ps at the slow models, so ENC could still rise after IN when the master decided late: in a band of EN's rise time of about 3 ps in every period at slow_hot the first MP half period was cut short, to 169.5 ps, with a ratio of 1.087 (design review, T4). The slave's rising path is now drawn stronger. On the extracted cell at slow_hot ENC still rises with IN's rising edge, so the first MP half period is short at most phases of EN, and a runt in a narrow band of them. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts, and it starts at the normal phase of the carrier. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
+The master is a set-reset latch ``QMB = not(EN and (QM or (IN and ENLB)))`` with ``QM = not QMB``. The slave is ``SL = not(QMB or (SLB and IN))`` with ``SLB = not SL``, and a buffer inverter drives ``ENC = not SLB``. SL therefore starts to rise only while IN is low, when the input gate ignores ENC, and a decision of the master close to an edge of IN has what the slave leaves of the low half period to settle before it can reach the chain. With the slave at latch size the slave and the buffer took 125 to 135 ps of the 208 ps at the slow models, so ENC could still rise after IN when the master decided late: in a band of EN's rise time of about 3 ps in every period at slow_hot the first MP half period was cut short, to 169.5 ps, with a ratio of 1.087 (design review, T4). The slave's rising path is now drawn stronger. On the extracted cell at slow_hot ENC still rises with IN's rising edge, so the first MP half period is short at most phases of EN, and a runt in a narrow band of them. Requiring ENLB in the master means that ENL has already fallen, so MN is firmly on when the first MP half period starts. A falling EN resets the master through XM_PE and the slave through XS_NQ at once, and this path is sized so that ENC falls within a period at slow_hot.
 
 A master that is set exactly at a falling edge of IN can still leave the slave undecided at the next rising edge. With EN's rise moved in steps of 0.02 ps across that point on the schematic at slow_hot, the re-enable ratio reached 1.10001 at one step, just over the limit, (EN rising 1071.84 ps after its fall, a step of a 200th of a period) and stayed under 1.10 at every other, so the window is narrower than 0.04 ps of the 417 ps period.
 
